@@ -1,0 +1,1 @@
+"""Ocadel sigma-delta modulator: loop coefficients, measurements and model."""
