@@ -1,0 +1,260 @@
+"""Measurements on simulated waveforms of the modulator."""
+import numpy as np
+
+IMPULSE_SAMPLES = 8
+DRIFT_LIMIT_UNITS = 0.5
+START_WINDOW = 32
+DC_WINDOW = 256
+DECIMATION = 32
+SINC_ORDER = 3
+OUTPUT_MAX = 32767
+OUTPUT_MIN = -32768
+INVALID_OUTPUTS = 2
+
+
+class MeasurementError(ValueError):
+    """A waveform that cannot be measured."""
+
+
+def _finite(name, values, minimum=1):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < minimum:
+        raise MeasurementError(f"{name}: needs at least {minimum} samples, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{name}: holds a sample that is not a number")
+    return values
+
+
+def bits_to_levels(bits):
+    """Map bits 0/1 to DAC levels -1/+1."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasurementError("bits must be a non-empty sequence of 0 and 1")
+    return 2.0 * bits - 1.0
+
+
+def sample_bits(voltages, supply):
+    """Decide bits from logic voltages; a level near mid-supply is an error."""
+    voltages = _finite("bit voltages", voltages)
+    if supply <= 0:
+        raise MeasurementError("supply must be positive")
+    fraction = voltages / supply
+    unsettled = np.flatnonzero((fraction > 0.2) & (fraction < 0.8))
+    if unsettled.size:
+        raise MeasurementError(f"bit {unsettled[0]} is at {fraction[unsettled[0]]:.2f} of the supply")
+    return (fraction >= 0.5).astype(int)
+
+
+# loop impulse response from a doublet
+
+def doublet_impulse(baseline, swapped, bits, swap_at, scale_v, ideal_baseline=None):
+    """Return l[1..8] from two open-loop copies of the loop filter.
+
+    baseline and swapped are the quantizer inputs (volts, differential) sampled
+    at the clock edges n = 0, 1, ... of the copy driven by `bits` and of the
+    copy with bits swap_at and swap_at + 1 exchanged. The difference is the
+    response to a doublet, which is summed into the impulse response.
+    """
+    baseline = _finite("baseline quantizer input", baseline)
+    swapped = _finite("swapped quantizer input", swapped, baseline.size)
+    levels = bits_to_levels(bits)
+    if swapped.size != baseline.size:
+        raise MeasurementError("the two copies have different sample counts")
+    if not 0 <= swap_at < levels.size - 1 or swap_at + 1 + IMPULSE_SAMPLES >= baseline.size:
+        raise MeasurementError("the swap leaves too few samples after it")
+    step = levels[swap_at + 1] - levels[swap_at]
+    if step == 0:
+        raise MeasurementError("the swapped bits are equal, so there is no doublet")
+    if ideal_baseline is not None:
+        ideal_baseline = _finite("ideal baseline", ideal_baseline, baseline.size)
+        drift = np.max(np.abs(baseline - ideal_baseline[:baseline.size] * scale_v)) / scale_v
+        if drift > DRIFT_LIMIT_UNITS:
+            raise MeasurementError(f"the baseline drifts {drift:.2f} units from the ideal loop")
+    difference = (swapped - baseline) / scale_v
+    doublet = -difference[swap_at + 1:swap_at + 1 + IMPULSE_SAMPLES] / step
+    return np.cumsum(doublet)
+
+
+def impulse_error_pct(measured, ideal=None):
+    """Return the largest error of samples 1..8 as % of the largest ideal sample."""
+    measured = _finite("impulse samples", measured, IMPULSE_SAMPLES)[:IMPULSE_SAMPLES]
+    if ideal is None:
+        ideal = np.arange(2, IMPULSE_SAMPLES + 2, dtype=float)
+    ideal = np.asarray(ideal, dtype=float)[:IMPULSE_SAMPLES]
+    return 100.0 * np.max(np.abs(measured - ideal)) / np.max(np.abs(ideal))
+
+
+def ideal_loop_bits(count, coefficients=(1.0, 2.0, 0.875), delay=0.5, dc_input=0.0,
+                    tone=None, substeps=16):
+    """Return the bits and quantizer inputs (units) of the ideal loop with NRZ pulses after `delay`.
+
+    The input is dc_input plus tone = (amplitude, cycles per clock, phase).
+    Each half period is cut into substeps with the input held at its midpoint
+    value, which is exact for a DC input.
+    """
+    a1, a2, a3 = coefficients
+    x1 = x2 = 0.0
+    previous = -1.0
+    bits, inputs = [], []
+
+    def source(t):
+        if tone is None:
+            return dc_input
+        amplitude, frequency, phase = tone
+        return dc_input + amplitude * np.sin(2 * np.pi * frequency * t + phase)
+
+    def advance(x1, x2, level, start, span):
+        h = span / substeps
+        for k in range(substeps):
+            rate1 = source(start + (k + 0.5) * h) - a1 * level
+            x2 += x1 * h + 0.5 * rate1 * h**2 - a2 * level * h
+            x1 += rate1 * h
+        return x1, x2
+
+    for n in range(count):
+        y = x2 - a3 * previous
+        decision = 1.0 if y >= 0 else -1.0
+        bits.append(int(decision > 0))
+        inputs.append(y)
+        # first part of the period still carries the previous decision
+        x1, x2 = advance(x1, x2, previous, n, delay)
+        x1, x2 = advance(x1, x2, decision, n + delay, 1.0 - delay)
+        previous = decision
+    return np.array(bits), np.array(inputs)
+
+
+# DC response
+
+def dc_mean_error(bits, dc_input, start, length=DC_WINDOW):
+    """Return the bitstream mean over the window minus the DC input, in FS."""
+    levels = bits_to_levels(bits)
+    if start < 0 or start + length > levels.size:
+        raise MeasurementError(f"the window {start}..{start + length} is outside {levels.size} bits")
+    return float(np.mean(levels[start:start + length]) - dc_input)
+
+
+def start_clocks(bits, dc_input, tolerance=0.02, window=START_WINDOW):
+    """Return the first clock count after which the trailing window's mean is within tolerance."""
+    levels = bits_to_levels(bits)
+    for end in range(window, levels.size + 1):
+        if abs(np.mean(levels[end - window:end]) - dc_input) <= tolerance:
+            return end
+    raise MeasurementError(f"the mean never came within {tolerance} FS of {dc_input}")
+
+
+def swing(outputs, common_mode):
+    """Return the largest distance of any output waveform from common mode."""
+    worst = 0.0
+    for name, wave in outputs.items():
+        wave = _finite(name, wave)
+        worst = max(worst, float(np.max(np.abs(wave - common_mode))))
+    if not outputs:
+        raise MeasurementError("no integrator outputs to measure")
+    return worst
+
+
+# sinc3 decimator reference
+
+def sinc3(bits):
+    """Return the decimator's outputs and valid flags, as the logic computes them.
+
+    Three integrators at the bit rate and three combs at the output rate, in
+    integers; the bit counts +1 or -1; +32768 saturates to +32767; the first
+    two outputs after reset come from a filter that is not yet full.
+    """
+    levels = bits_to_levels(bits).astype(np.int64)
+    integrators = np.zeros(SINC_ORDER, dtype=np.int64)
+    delays = np.zeros(SINC_ORDER, dtype=np.int64)
+    outputs, valid = [], []
+    for index, level in enumerate(levels):
+        integrators[0] += level
+        integrators[1] += integrators[0]
+        integrators[2] += integrators[1]
+        if index % DECIMATION == DECIMATION - 1:
+            value = integrators[2]
+            for stage in range(SINC_ORDER):
+                value, delays[stage] = value - delays[stage], value
+            outputs.append(int(min(max(value, OUTPUT_MIN), OUTPUT_MAX)))
+            valid.append(len(outputs) > INVALID_OUTPUTS)
+    return np.array(outputs, dtype=np.int64), np.array(valid, dtype=bool)
+
+
+def sinc3_kernel():
+    box = np.ones(DECIMATION)
+    return np.convolve(np.convolve(box, box), box)
+
+
+def filtered_tone(amplitude, cycles_per_clock, phase, delay, count):
+    """Return the sinc3 outputs (FS) of a tone sampled at the clock edges, delayed by `delay` clocks."""
+    kernel = sinc3_kernel() / DECIMATION**SINC_ORDER
+    n = np.arange(count)
+    tone = amplitude * np.sin(2 * np.pi * cycles_per_clock * (n - delay) + phase)
+    full = np.convolve(tone, kernel)[:count]
+    return full[DECIMATION - 1::DECIMATION]
+
+
+def sine_error(bits, amplitude, cycles_per_clock, phase, first_output, max_delay=4.0):
+    """Return (error in FS, fitted delay in clocks) of the decimated bitstream against the tone.
+
+    Outputs from index first_output on are compared; the loop's delay is
+    fitted on a grid of 0.01 clock, then refined, by the largest error.
+    """
+    outputs, valid = sinc3(bits)
+    if first_output < INVALID_OUTPUTS or first_output >= outputs.size:
+        raise MeasurementError(f"output {first_output} is outside the {outputs.size} valid outputs")
+    measured = outputs[first_output:] / float(DECIMATION**SINC_ORDER)
+    count = len(bits)
+
+    def error(delay):
+        reference = filtered_tone(amplitude, cycles_per_clock, phase, delay, count)[first_output:]
+        return float(np.max(np.abs(measured - reference)))
+
+    grid = np.arange(0.0, max_delay + 1e-9, 0.01)
+    errors = [error(d) for d in grid]
+    best = grid[int(np.argmin(errors))]
+    fine = np.arange(max(0.0, best - 0.01), best + 0.01, 0.0005)
+    errors = [error(d) for d in fine]
+    best = fine[int(np.argmin(errors))]
+    return min(errors), float(best)
+
+
+# trim choice
+
+TRIM_STEP = 1.096
+TRIM_CODES = 8
+
+
+def choose_trim(ratios_first, ratios_second):
+    """Return (code, residual) for the code whose worse integrator is closest to nominal RC.
+
+    ratios_* hold each integrator's effective RC over its nominal, one per
+    code 0..7. The residual is the worse integrator's |ratio - 1|.
+    """
+    first = _finite("first integrator RC ratios", ratios_first, TRIM_CODES)
+    second = _finite("second integrator RC ratios", ratios_second, TRIM_CODES)
+    if first.size != TRIM_CODES or second.size != TRIM_CODES:
+        raise MeasurementError(f"expected {TRIM_CODES} ratios per integrator")
+    if np.any(first <= 0) or np.any(second <= 0):
+        raise MeasurementError("an RC ratio is not positive")
+    if np.any(np.diff(first) <= 0) or np.any(np.diff(second) <= 0):
+        raise MeasurementError("RC must grow with the code; the bank or its decoder is broken")
+    worst = np.maximum(np.abs(np.log(first)), np.abs(np.log(second)))
+    code = int(np.argmin(worst))
+    residual = max(abs(first[code] - 1.0), abs(second[code] - 1.0))
+    return code, float(residual)
+
+
+def slope_rc(time, output, step_v, window):
+    """Return the effective RC from an integrator output ramp after an input step.
+
+    RC = step / slope, with the slope fitted over the time window (t0, t1).
+    """
+    time = _finite("time", time, 2)
+    output = _finite("integrator output", output, time.size)
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("too few samples in the slope window")
+    slope = np.polyfit(time[inside], output[inside], 1)[0]
+    if abs(slope * (window[1] - window[0])) < 1e-4 or step_v == 0:
+        raise MeasurementError("no ramp at the integrator output")
+    return abs(step_v / slope)

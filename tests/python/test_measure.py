@@ -1,0 +1,191 @@
+import numpy as np
+import pytest
+
+from ocadel import measure
+from ocadel.measure import MeasurementError
+
+TONE = (10 ** (-6 / 20), 1 / 256, 0.3)
+
+
+def loop_copies(response, bits, swap_at, scale=0.075):
+    """Quantizer inputs of two linear loop filters with impulse response `response`."""
+    levels = measure.bits_to_levels(bits)
+    swapped_levels = levels.copy()
+    swapped_levels[[swap_at, swap_at + 1]] = swapped_levels[[swap_at + 1, swap_at]]
+    kernel = np.concatenate(([0.0], response))
+
+    def run(v):
+        return -np.convolve(v, kernel)[:v.size] * scale
+
+    return run(levels), run(swapped_levels)
+
+
+def test_doublet_recovers_ideal_response():
+    bits, _ = measure.ideal_loop_bits(40)
+    ideal = np.arange(2, 42, dtype=float)
+    base, swapped = loop_copies(ideal, bits, 10)
+    samples = measure.doublet_impulse(base, swapped, bits, 10, 0.075)
+    assert np.allclose(samples, np.arange(2, 10))
+    assert measure.impulse_error_pct(samples) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_doublet_catches_factor_of_two_and_sign():
+    bits, _ = measure.ideal_loop_bits(40)
+    ideal = np.arange(2, 42, dtype=float)
+    base, swapped = loop_copies(ideal, bits, 11)
+    doubled = measure.doublet_impulse(base, swapped, bits, 11, 0.0375)
+    assert measure.impulse_error_pct(doubled) == pytest.approx(100.0)
+    flipped = measure.doublet_impulse(swapped, base, bits, 11, 0.075)
+    assert measure.impulse_error_pct(flipped) > 100.0
+
+
+def test_doublet_sees_a_gain_error_at_late_samples():
+    bits, _ = measure.ideal_loop_bits(40)
+    response = np.arange(2, 42, dtype=float)
+    response[5:] *= 1.05
+    base, swapped = loop_copies(response, bits, 10)
+    error = measure.impulse_error_pct(measure.doublet_impulse(base, swapped, bits, 10, 0.075))
+    assert error == pytest.approx(100 * 0.05 * 9 / 9)
+
+
+def test_doublet_fails_on_drifting_baseline():
+    bits, inputs = measure.ideal_loop_bits(40)
+    ideal = np.arange(2, 42, dtype=float)
+    base, swapped = loop_copies(ideal, bits, 10)
+    drift = np.linspace(0, 0.6 * 0.075, base.size)
+    with pytest.raises(MeasurementError, match="drifts"):
+        measure.doublet_impulse(base + drift, swapped + drift, bits, 10, 0.075, ideal_baseline=base / 0.075)
+    measure.doublet_impulse(base + drift / 2, swapped + drift / 2, bits, 10, 0.075, ideal_baseline=base / 0.075)
+
+
+def test_doublet_rejects_equal_bits_and_garbled_input():
+    bits = np.array([1, 1, 0, 1] * 10)
+    base = np.zeros(40)
+    with pytest.raises(MeasurementError, match="equal"):
+        measure.doublet_impulse(base, base, bits, 0, 0.075)
+    garbled = base.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasurementError, match="not a number"):
+        measure.doublet_impulse(garbled, base, bits, 1, 0.075)
+    with pytest.raises(MeasurementError):
+        measure.doublet_impulse(base[:5], base[:5], bits, 1, 0.075)
+
+
+def test_ideal_loop_tracks_dc():
+    bits, inputs = measure.ideal_loop_bits(320, dc_input=0.5)
+    assert measure.dc_mean_error(bits, 0.5, 64) == pytest.approx(0.0, abs=1e-12)
+    bits, _ = measure.ideal_loop_bits(320, dc_input=-0.25)
+    assert abs(measure.dc_mean_error(bits, -0.25, 64)) < 0.01
+
+
+def test_dc_mean_error_known_answer_and_sign():
+    bits = np.array([1, 1, 1, 0] * 80)
+    assert measure.dc_mean_error(bits, 0.5, 64) == pytest.approx(0.0)
+    assert measure.dc_mean_error(bits, -0.5, 64) == pytest.approx(1.0)
+    assert measure.dc_mean_error(1 - bits, 0.5, 64) == pytest.approx(-1.0)
+
+
+def test_dc_window_outside_record_fails():
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.dc_mean_error(np.ones(100, dtype=int), 0.5, 0)
+    with pytest.raises(MeasurementError):
+        measure.dc_mean_error(np.array([0, 1, 2] * 100), 0.5, 0)
+
+
+def test_start_clocks_known_answer():
+    bits = np.concatenate((np.zeros(40, dtype=int), np.array([1, 1, 1, 0] * 40)))
+    # bits 39..70 hold one leading zero and 31 pattern bits: 24 ones, 8 zeros
+    assert measure.start_clocks(bits, 0.5) == 71
+    with pytest.raises(MeasurementError, match="never"):
+        measure.start_clocks(np.zeros(100, dtype=int), 0.5)
+
+
+def test_swing_picks_worst_in_either_order():
+    low = np.array([0.6, 0.55, 0.7])
+    high = np.array([0.6, 0.3, 0.6])
+    assert measure.swing({"a": low, "b": high}, 0.6) == pytest.approx(0.3)
+    assert measure.swing({"b": high, "a": low}, 0.6) == pytest.approx(0.3)
+    with pytest.raises(MeasurementError):
+        measure.swing({}, 0.6)
+    with pytest.raises(MeasurementError):
+        measure.swing({"a": np.array([0.6, np.nan])}, 0.6)
+
+
+def test_sample_bits_thresholds():
+    assert list(measure.sample_bits([0.01, 1.19, 1.0], 1.2)) == [0, 1, 1]
+    with pytest.raises(MeasurementError, match="bit 1"):
+        measure.sample_bits([0.0, 0.6], 1.2)
+
+
+def test_sinc3_known_answers():
+    outputs, valid = measure.sinc3(np.ones(32 * 6, dtype=int))
+    assert list(outputs[:2]) == [5984, 27808]
+    assert list(outputs[2:]) == [32767] * 4
+    assert list(valid) == [False, False, True, True, True, True]
+    outputs, _ = measure.sinc3(np.zeros(32 * 4, dtype=int))
+    assert outputs[-1] == -32768
+    outputs, _ = measure.sinc3(np.array([1, 0] * 64))
+    assert outputs[-1] == 0
+
+
+def test_sinc3_matches_convolution():
+    rng = np.random.default_rng(7)
+    bits = rng.integers(0, 2, 32 * 10)
+    outputs, _ = measure.sinc3(bits)
+    direct = np.convolve(measure.bits_to_levels(bits), measure.sinc3_kernel())[:bits.size][31::32]
+    assert np.array_equal(outputs, np.clip(direct, -32768, 32767).astype(np.int64))
+
+
+def test_sine_error_of_ideal_loop_needs_the_delay():
+    bits, _ = measure.ideal_loop_bits(416, tone=TONE)
+    error, delay = measure.sine_error(bits, *TONE, first_output=5)
+    assert error < 0.002
+    assert 0.5 < delay < 2.0
+    assert measure.sine_error(bits, *TONE, first_output=5, max_delay=0.0)[0] > 0.005
+
+
+def test_sine_error_catches_gain_and_sign():
+    bits, _ = measure.ideal_loop_bits(416, tone=TONE)
+    assert measure.sine_error(bits, TONE[0] / 2, *TONE[1:], first_output=5)[0] > 0.1
+    assert measure.sine_error(1 - bits, *TONE, first_output=5)[0] > 0.5
+
+
+def test_sine_error_rejects_start_inside_fill():
+    bits, _ = measure.ideal_loop_bits(416, tone=TONE)
+    with pytest.raises(MeasurementError):
+        measure.sine_error(bits, *TONE, first_output=1)
+
+
+def test_choose_trim_known_answer():
+    ratios = 1.03 * measure.TRIM_STEP ** (np.arange(8) - 3)
+    code, residual = measure.choose_trim(ratios, ratios)
+    assert code == 3 and residual == pytest.approx(0.03)
+
+
+def test_choose_trim_takes_the_worse_integrator_in_either_order():
+    steps = measure.TRIM_STEP ** (np.arange(8) - 4)
+    first = 0.99 * steps
+    second = 1.08 * steps
+    assert measure.choose_trim(first, second) == measure.choose_trim(second, first)
+    code, residual = measure.choose_trim(first, second)
+    # code 4 leaves 8% on the second, code 3 leaves 9.7% on the first
+    assert code == 4
+    assert residual == pytest.approx(0.08)
+
+
+def test_choose_trim_rejects_bad_banks():
+    steps = measure.TRIM_STEP ** np.arange(8)
+    with pytest.raises(MeasurementError, match="grow"):
+        measure.choose_trim(steps[::-1], steps)
+    with pytest.raises(MeasurementError):
+        measure.choose_trim(steps[:7], steps[:7])
+    with pytest.raises(MeasurementError):
+        measure.choose_trim(np.append(steps[:7], np.nan), steps)
+
+
+def test_slope_rc_known_answer():
+    time = np.linspace(0, 1e-6, 101)
+    output = 0.6 - 0.1 / 260e-9 * time
+    assert measure.slope_rc(time, output, 0.1, (0.2e-6, 0.8e-6)) == pytest.approx(260e-9)
+    with pytest.raises(MeasurementError):
+        measure.slope_rc(time, np.full(101, 0.6), 0.1, (0.2e-6, 0.8e-6))
