@@ -244,6 +244,26 @@ def choose_trim(ratios_first, ratios_second):
     return code, float(residual)
 
 
+def step_rc(time, output, step_v, before, after):
+    """Return the effective RC from the change of an integrator's ramp at an input step.
+
+    The slopes are fitted over the windows before and after the step, so a
+    constant current from an unbalanced DAC leg cancels.
+    """
+    time = _finite("time", time, 2)
+    output = _finite("integrator output", output, time.size)
+    slopes = []
+    for window in (before, after):
+        inside = (time >= window[0]) & (time <= window[1])
+        if np.count_nonzero(inside) < 3:
+            raise MeasurementError("too few samples in a slope window")
+        slopes.append(np.polyfit(time[inside], output[inside], 1)[0])
+    change = slopes[1] - slopes[0]
+    if step_v == 0 or abs(change * (after[1] - after[0])) < 1e-4:
+        raise MeasurementError("the integrator output does not respond to the step")
+    return abs(step_v / change)
+
+
 def slope_rc(time, output, step_v, window):
     """Return the effective RC from an integrator output ramp after an input step.
 

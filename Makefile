@@ -1,0 +1,40 @@
+# Ocadel build and sign-off
+
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PYTHONPATH := $(CURDIR)/python
+SIGNOFF ?= signoff
+
+.PHONY: all setup build gmid signoff check pytest pulses clean
+
+all: build signoff
+
+# install what the flow imports
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+build: setup gmid
+
+gmid: build/gmid/gmid_nmos_tt.csv
+
+build/gmid/gmid_nmos_tt.csv: scripts/gmid.py
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests/python
+
+# the whole sign-off; its last line is the verdict
+signoff: build
+	$(SIGNOFF) run signoff/ocadel.toml
+
+check: build pytest signoff
+
+# feedback pulses of each mode for the loop coefficient calculator
+pulses: build
+	$(SIGNOFF) sim signoff/ocadel.toml pulses --corner tt
+	$(PYTHON) -m ocadel.loop_cli measured \
+	    1=build/signoff/ocadel.sim.pulses/spec/pulses/tt/pulses_mode1.csv \
+	    0=build/signoff/ocadel.sim.pulses/spec/pulses/tt/pulses_mode0.csv
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+closed loop at a DC input
+.param mode=1 trim_code=4 clocks=320 vin=0.5
+.csparam clocks={clocks}
+.csparam period={mode > 0.5 ? 97.65625n : 390.625n}
+.param period={mode > 0.5 ? 97.65625n : 390.625n}
+.param t0={trim_code - 2 * floor(trim_code / 2)}
+.param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param t2={floor(trim_code / 4)}
+.param ramp=1u
+.option method=gear reltol=1e-4
+
+* supplies and references ramp up together from 0 V
+VDDA vdda_src 0 pwl(0 0 {ramp} {vdd})
+RDDA vdda_src vdda 1
+VDDD vddd_src 0 pwl(0 0 {ramp} {vddd})
+RDDD vddd_src vddd 1
+VREFP vrefp_src 0 pwl(0 0 {ramp} 0.8)
+RREFP vrefp_src vrefp 100
+CREFP vrefp 0 100p
+VREFN vrefn_src 0 pwl(0 0 {ramp} 0.4)
+RREFN vrefn_src vrefn 100
+CREFN vrefn 0 100p
+VVCM vcm_src 0 pwl(0 0 {ramp} 0.6)
+RVCM vcm_src vcm 100
+CVCM vcm 0 100p
+
+* clock, rising edges at n T
+VCLK clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n {period / 2 - 0.2n} {period})
+RCLK clk_src clk 50
+
+* mode and trim pins
+VMODE mode_src 0 {mode * vdd}
+RMODE mode_src mode 1k
+VT0 t0_src 0 {t0 * vdd}
+RT0 t0_src t0 1k
+VT1 t1_src 0 {t1 * vdd}
+RT1 t1_src t1 1k
+VT2 t2_src 0 {t2 * vdd}
+RT2 t2_src t2 1k
+
+* DC input, vin of full scale (0.4 V differential)
+VINP inp_src 0 pwl(0 0 {ramp} {0.6 + 0.2 * vin})
+VINN inn_src 0 pwl(0 0 {ramp} {0.6 - 0.2 * vin})
+RINP inp_src inp 100
+RINN inn_src inn 100
+
+XDUT inp inn vrefp vrefn vcm clk mode t0 t1 t2 bs vdda vddd 0 sdm
+CBS bs 0 100f
+
+.include circuits/int1.spice
+.include circuits/int2.spice
+.include circuits/sdm.spice
+
+.control
+set num_threads=1
+save v(bs) v(vddd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) i(vdda) i(vrefp) i(vrefn) i(vvcm)
+let tstep = period / 50
+let tstop = clocks * period
+tran $&tstep $&tstop 0 $&tstep
+wrdata dc.dat v(bs) v(vddd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
+* analog power: VDDA plus what the references deliver
+let power = -v(vdda_src) * i(vdda) + abs(v(vrefp_src) * i(vrefp)) + abs(v(vrefn_src) * i(vrefn)) + abs(v(vcm_src) * i(vvcm))
+wrdata dc_power.dat power
+.endc
+.end

@@ -1,0 +1,71 @@
+front-end input-referred noise
+.include circuits/int1.spice
+.include circuits/int2.spice
+
+* supply
+VDD vdd 0 {vdd}
+RDD vdd vdda 1
+
+* references and common mode, clean bench sources
+VRP vrefp_s 0 0.8
+RRP vrefp_s vrefp 100
+CRP vrefp 0 100p
+VRN vrefn_s 0 0.4
+RRN vrefn_s vrefn 100
+CRN vrefn 0 100p
+VCM vcm_s 0 0.6
+RCM vcm_s vcm 100
+CCM vcm 0 100p
+
+* differential input around 0.6 V, 100 Ohm a side
+VID vd 0 dc 0 ac 1
+VIC vic 0 0.6
+EIP inp_s vic vd 0 0.5
+EIN inn_s vic vd 0 -0.5
+RIP inp_s inp 100
+RIN inn_s inn 100
+
+* 40 kHz mode, trim code 4, the code nearest the nominal capacitors
+RMODE vdda mode 1k
+RT2 vdda trim2 1k
+RT1 trim1 0 1k
+RT0 trim0 0 1k
+
+* bit held high by two inverters on VDDA, as from the retiming flip-flop
+XDBP b 0 vdda vdda sg13_lv_pmos w=2u l=0.13u
+XDBN b 0 0 0 sg13_lv_nmos w=1u l=0.13u
+XDBBP bb b vdda vdda sg13_lv_pmos w=2u l=0.13u
+XDBBN bb b 0 0 sg13_lv_nmos w=1u l=0.13u
+
+* bias, first integrator with its slow dac, second integrator as its load
+XBIAS vdda 0 ib1 ib2 bias
+X1 inp inn sum1p sum1n out1p out1n vcm ib1 mode trim0 trim1 trim2 vdda 0 int1
+XDAC b bb vrefp vrefn sum1p sum1n mode vdda 0 dac_slow
+X2 out1n out1p sum2p sum2n out2p out2n vcm ib2 mode trim0 trim1 trim2 vdda 0 int2
+
+* comparator input, wire estimate
+CQP out2p 0 20f
+CQN out2n 0 20f
+
+* bench-only inductors across each capacitor bank for the operating point
+L1P out1p sum1p 5e11
+L1N out1n sum1n 5e11
+L2P out2p sum2p 5e11
+L2N out2n sum2n 5e11
+
+* KLU gives wrong .noise results, so the sparse solver is asked for by name
+.option sparse
+
+* start the operating point near common mode
+.nodeset v(sum1p)=0.6 v(sum1n)=0.6 v(out1p)=0.6 v(out1n)=0.6
+.nodeset v(sum2p)=0.6 v(sum2n)=0.6 v(out2p)=0.6 v(out2n)=0.6
+
+.control
+set num_threads=1
+
+* noise of the differential output, referred to the differential input
+noise v(out1p, out1n) VID dec 20 1 40k
+let total = inoise_total * 1e6
+echo "inoise_uvrms = $&total"
+.endc
+.end

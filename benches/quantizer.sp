@@ -1,0 +1,152 @@
+quantizer core, 1 mV decisions after large opposite ones
+.param tper = 97.65625n
+.option method=gear reltol=1e-4
+
+* supplies and references
+VVDDA vdda_src 0 {vdd}
+RVDDA vdda_src vdda 1
+VVDDD vddd_src 0 {vddd}
+RVDDD vddd_src vddd 1
+VREFP refp_src 0 0.8
+RREFP refp_src vrefp 100
+CREFP vrefp 0 100p
+VREFN refn_src 0 0.4
+RREFN refn_src vrefn 100
+CREFN vrefn 0 100p
+
+* 40 kHz mode at 10.24 MHz, trim code 4
+VMODE mode 0 {vdd}
+VT0 trim0 0 0
+VT1 trim1 0 0
+VT2 trim2 0 {vdd}
+
+* clock, rising edges at tper/2 + k*tper
+VCLK clk_src 0 pulse(0 {vdd} {tper/2} 0.2n 0.2n {tper/2 - 0.2n} {tper})
+RCLK clk_src clk 50
+
+* Drive the second integrator's outputs through 300 Ohm. The input changes a quarter
+* period after each falling edge: +50 mV for edges 0 to 2, -1 mV at edge 3, -50 mV
+* for edges 4 to 6, +1 mV at edge 7 and +50 mV after.
+VINP inp_src 0 pwl(0 0.625 {3.25*tper} 0.625 {3.25*tper + 1n} 0.5995 {4.25*tper} 0.5995 {4.25*tper + 1n} 0.575
++ {7.25*tper} 0.575 {7.25*tper + 1n} 0.6005 {8.25*tper} 0.6005 {8.25*tper + 1n} 0.625)
+VINN inn_src 0 pwl(0 0.575 {3.25*tper} 0.575 {3.25*tper + 1n} 0.6005 {4.25*tper} 0.6005 {4.25*tper + 1n} 0.625
++ {7.25*tper} 0.625 {7.25*tper + 1n} 0.5995 {8.25*tper} 0.5995 {8.25*tper + 1n} 0.575)
+RINP inp_src qinp 300
+RINN inn_src qinn 300
+
+* summing nodes of the second integrator
+VSUM sum 0 0.6
+RSUMP fbp sum 100
+CSUMP fbp 0 5p
+RSUMN fbn sum 100
+CSUMN fbn 0 5p
+
+XDUT qinp qinn clk q q b bb fbp fbn bs mode trim0 trim1 trim2 vrefp vrefn vdda vddd 0 core
+
+* slow DAC switch gates on B and BB, and wire estimates
+XMBP vrefp b vrefp vdda sg13_lv_pmos w=4u l=0.13u
+XMBN vrefn b vrefn 0 sg13_lv_nmos w=2u l=0.13u
+XMBBP vrefp bb vrefp vdda sg13_lv_pmos w=4u l=0.13u
+XMBBN vrefn bb vrefn 0 sg13_lv_nmos w=2u l=0.13u
+CWB b 0 20f
+CWBB bb 0 20f
+CWQ q 0 10f
+
+* bitstream pin
+CBS bs 0 100f
+
+.control
+set num_threads=1
+save clk q bs qinp qinn fbp vdda_src vvdda#branch xdut.xdac.xp1.ref xdut.xdac.xn1.ref
+tran 0.05n 927.7n 0 0.1n
+
+let period = 97.65625n
+let supply = v(vdda_src)[0]
+let half = supply / 2
+let low = 0.1 * supply
+let high = 0.9 * supply
+
+* check every decision against the input sign, and BS half a period later
+let errors = 0
+let k = 0
+while k < 9
+  let expect = 1
+  if (k >= 3) & (k <= 6)
+    let expect = 0
+  end
+  let tcheck = period * (k + 0.95)
+  meas tran qk find v(q) at=$&tcheck
+  if abs(qk - expect * supply) > 0.2 * supply
+    let errors = errors + 1
+  end
+  if k < 8
+    let tcheck = tcheck + 0.5 * period
+    meas tran bsk find v(bs) at=$&tcheck
+    if abs(bsk - expect * supply) > 0.2 * supply
+      let errors = errors + 1
+    end
+  end
+  let k = k + 1
+end
+echo "decision_errors = $&errors"
+
+* resolve time at edge 3 (Q falls) and edge 7 (Q rises)
+let from3 = 3.5 * period - 2n
+let to3 = from3 + 0.5 * period
+meas tran tclk3 when v(clk)=$&half rise=1 from=$&from3
+meas tran tq3 when v(q)=$&low fall=last from=$&from3 to=$&to3
+let from7 = 7.5 * period - 2n
+let to7 = from7 + 0.5 * period
+meas tran tclk7 when v(clk)=$&half rise=1 from=$&from7
+meas tran tq7 when v(q)=$&high rise=last from=$&from7 to=$&to7
+let fall_ns = (tq3 - tclk3) * 1e9
+let rise_ns = (tq7 - tclk7) * 1e9
+echo "resolve_fall_ns = $&fall_ns"
+echo "resolve_rise_ns = $&rise_ns"
+let resolve = max(fall_ns, rise_ns)
+echo "resolve_ns = $&resolve"
+
+* kickback on the inputs in the 1 mV cycle
+let kick = (v(qinp) - v(qinn) - 1m) * 1e3
+let to7k = from7 + 20n
+meas tran kickmax max kick from=$&from7 to=$&to7k
+meas tran kickmin min kick from=$&from7 to=$&to7k
+let kickback = max(abs(kickmax), abs(kickmin))
+echo "kickback_mv = $&kickback"
+
+* DAC reference ends after the falling edges at 4T (B falls) and 8T (B rises)
+let dac = 0
+let edge = 4
+while edge < 9
+  let from = edge * period - 2n
+  meas tran tfall when v(clk)=$&half fall=1 from=$&from
+  meas tran tp when v(xdut.xdac.xp1.ref)=0.6 cross=1 from=$&tfall
+  meas tran tn when v(xdut.xdac.xn1.ref)=0.6 cross=1 from=$&tfall
+  let dac = max(dac, max(tp - tfall, tn - tfall))
+  let edge = edge + 4
+end
+let dac_ns = dac * 1e9
+echo "dac_delay_ns = $&dac_ns"
+
+* charge into FBP after the falling edge at 8T, 50% of the Cff step
+let charge = integ((v(fbp) - 0.6) / 100) + 5p * (v(fbp) - 0.6)
+let from = 8 * period - 2n
+meas tran tfall when v(clk)=$&half fall=1 from=$&from
+let tsettle = tfall + 3n
+meas tran q0 find charge at=$&tfall
+meas tran q1 find charge at=$&tsettle
+let qmid = (q0 + q1) / 2
+meas tran tq when charge=$&qmid cross=1 from=$&tfall
+let cff_ns = (tq - tfall) * 1e9
+let step_fc = abs(q1 - q0) * 1e15
+echo "cff_delay_ns = $&cff_ns"
+echo "cff_step_fc = $&step_fc"
+
+* average analog supply current over whole clocks
+let t1 = period
+let t9 = 9 * period
+meas tran ivdda avg i(vvdda) from=$&t1 to=$&t9
+let ivdda_ua = -ivdda * 1e6
+echo "ivdda_ua = $&ivdda_ua"
+.endc
+.end

@@ -1,0 +1,74 @@
+trim search on both integrators
+.param mode=1 segment=5
+.csparam period={mode > 0.5 ? 97.65625n : 390.625n}
+.param period={mode > 0.5 ? 97.65625n : 390.625n}
+.param span={segment * period}
+.option method=gear
+
+* supplies and references
+VDDA vdda_src 0 {vdd}
+RDDA vdda_src vdda 1
+VDDD vddd_src 0 {vddd}
+RDDD vddd_src vddd 1
+VREFP vrefp_src 0 0.8
+RREFP vrefp_src vrefp 100
+CREFP vrefp 0 100p
+VREFN vrefn_src 0 0.4
+RREFN vrefn_src vrefn 100
+CREFN vrefn 0 100p
+VVCM vcm_src 0 0.6
+RVCM vcm_src vcm 100
+CVCM vcm 0 100p
+
+* mode pin, and the trim code counting up one step a segment
+VMODE mode_src 0 {mode * vdd}
+RMODE mode_src mode 1k
+VT0 t0_src 0 pulse(0 {vdd} {span} 0.2n 0.2n {span - 0.2n} {2 * span})
+RT0 t0_src t0 1k
+VT1 t1_src 0 pulse(0 {vdd} {2 * span} 0.2n 0.2n {2 * span - 0.2n} {4 * span})
+RT1 t1_src t1 1k
+VT2 t2_src 0 pulse(0 {vdd} {4 * span} 0.2n 0.2n {4 * span - 0.2n} {8 * span})
+RT2 t2_src t2 1k
+
+* one falling clock edge latches D high, then the core rests
+VCLK clk_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+RCLK clk_src clk 50
+VD d_src 0 {vdd}
+RD d_src d 1k
+
+* First integrator: the input sits near +1 FS against the slow DAC at +1 and
+* toggles between 0.9 and 1.1 FS in the middle of every segment, so the output
+* ramp changes slope there and stays in range.
+VIN1P in1p_src 0 pulse(0.78 0.82 {span / 2} 0.2n 0.2n {span - 0.2n} {2 * span})
+VIN1N in1n_src 0 pulse(0.42 0.38 {span / 2} 0.2n 0.2n {span - 0.2n} {2 * span})
+RIN1P in1p_src in1p 100
+RIN1N in1n_src in1n 100
+
+* second integrator: the same against the fast DAC, 0.3 V differential +/- 10%
+VIN2P in2p_src 0 pulse(0.735 0.765 {span / 2} 0.2n 0.2n {span - 0.2n} {2 * span})
+VIN2N in2n_src 0 pulse(0.465 0.435 {span / 2} 0.2n 0.2n {span - 0.2n} {2 * span})
+RIN2P in2p_src in2p 100
+RIN2N in2n_src in2n 100
+
+XBIAS vdda 0 ib1 ib2 bias
+XINT1 in1p in1n s1p s1n x1p x1n vcm ib1 mode t0 t1 t2 vdda 0 int1
+XDAC1 b bb vrefp vrefn s1p s1n mode vdda 0 dac_slow
+XINT2 in2p in2n s2p s2n x2p x2n vcm ib2 mode t0 t1 t2 vdda 0 int2
+XCORE x2n x2p clk q d b bb s2p s2n bs mode t0 t1 t2 vrefp vrefn vdda vddd 0 core
+CBS bs 0 100f
+
+* start with empty integrators
+.ic v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(s1p)=0.6 v(s1n)=0.6 v(s2p)=0.6 v(s2n)=0.6
+
+.include circuits/int1.spice
+.include circuits/int2.spice
+
+.control
+set num_threads=1
+save v(x1p) v(x1n) v(x2p) v(x2n)
+let tstep = period / 20
+let tstop = 40 * period
+tran $&tstep $&tstop 0 $&tstep
+wrdata trim.dat v(x1p)-v(x1n) v(x2p)-v(x2n)
+.endc
+.end

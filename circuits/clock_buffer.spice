@@ -1,0 +1,16 @@
+* clock buffer
+.subckt clock_buffer CLK CK CKB VDDA VSS
+
+* square up the pad clock with a small load on the pin
+XMP1 CLKN CLK VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMN1 CLKN CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* drive the comparator tail and resets and the flop, about 30 fF
+XMP2 CK CLKN VDDA VDDA sg13_lv_pmos w=4u l=0.13u
+XMN2 CK CLKN VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* Derive the flop's complement from CK. The one-gate overlap at the falling edge is
+* harmless because D has been stable for 40 ns by then.
+XMP3 CKB CK VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XMN3 CKB CK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends clock_buffer

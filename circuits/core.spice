@@ -1,0 +1,16 @@
+* quantizer core
+.subckt core QINP QINN CLK Q D B BB FBP FBN BS MODE TRIM0 TRIM1 TRIM2 VREFP VREFN VDDA VDDD VSS
+
+XCLK CLK CK CKB VDDA VSS clock_buffer
+
+* decide on the rising edge, hold through reset
+XCMP QINP QINN CK OUTP OUTN VDDA VSS strongarm
+XLAT OUTN OUTP Q VDDA VSS sr_latch
+
+* retime on the falling edge
+XFF D CK CKB B BB VDDA VSS retime_flop
+
+XDAC B BB FBP FBN MODE TRIM0 TRIM1 TRIM2 VREFP VREFN VDDA VSS dac_fast
+
+XBS B BS VDDD VSS bitstream_buffer
+.ends core

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again with two later
+cases. Each row gives the failing case, its severity, the fix taken and the
+test or run that covers it. A row whose covering bench is not built yet says
+so and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Sample 8 of the impulse response moves by 1.8 times the RC residual, and
+       10% trim steps leave up to 5.6% at a crossing, which is 10.8%.
+     - high
+     - Eight geometric codes (steps of 1.096) on the capacitors, thermometer
+       decoded, with the code searched on both integrators with every switch in
+       place.
+     - ``trim`` bench (row ``trim``, 4.8%) at every corner and both temperature
+       ends; ``impulse`` row; the search's tests in ``tests/python/test_measure.py``.
+   * - 2
+     - A transmission gate at mid-rail is nearly off at ss, 1.08 V, 0 C, so a
+       series mode switch adds 9 to 12% to its resistor.
+     - high
+     - DAC legs are selected by the DAC switches at the reference end. The
+       input leg switches sit at the summing node, sized for 1% of their leg at
+       ss, 1.08 V, 0 C.
+     - ``trim``, ``impulse``, ``dc`` and ``psrr`` benches at the slow corner.
+   * - 3
+     - OTA1 flicker noise alone was 15.5 uVrms with a small input pair.
+     - high
+     - Rin and Rdac1 of 32 kOhm and an input pair of about 1000 um2 a device.
+     - ``noise`` bench at 0 and 85 C at every corner.
+   * - 4
+     - The DC swing came from a limit cycle at exactly half scale, and grew to
+       0.30 V a side 0.4% away from it.
+     - high
+     - State scales of 0.15 V and 0.075 V, sized over 0.45 to 0.55 FS and RC
+       within 6%.
+     - ``dc`` bench (row ``dc_swing``), driven through 100 Ohm a side.
+   * - 5
+     - The open-loop impulse bench had no defined start, and its states left
+       their range before the doublet.
+     - medium
+     - Two copies of the loop filter start from VCM and are driven by the ideal
+       loop's zero-input bits; the second has two bits swapped. A baseline that
+       drifts by more than half a unit fails the run.
+     - ``impulse`` bench; ``test_doublet_fails_on_drifting_baseline``.
+   * - 6
+     - The sign-off run would not fit CI's time.
+     - high
+     - Step limit T/50 in both modes, faults on short benches only, and the
+       CPU time of each bench kept in the README.
+     - CI run time; README table.
+   * - 7
+     - A resistor across the integrating capacitor in the ac and .noise benches
+       either adds noise or rails the OTA.
+     - medium
+     - A bench-only inductor of at least 5e11 H across each bank; "DC" is 1 Hz.
+     - ``psrr``, ``noise`` and ``stability`` benches.
+   * - 8
+     - The sine comparison ignored the loop's delay and started inside the
+       decimator's fill.
+     - medium
+     - The delay is fitted before the comparison; 64 clocks settle and 96 fill.
+     - ``sine`` bench; ``test_sine_error_of_ideal_loop_needs_the_delay``.
+   * - 9
+     - The sinc3 output wrapped at positive full scale and its first outputs
+       came from a part-filled filter.
+     - medium
+     - Saturate at +32767 and hold dvalid low for two outputs.
+     - Reference arithmetic and ``test_sinc3_known_answers``; the logic is not
+       built yet (pending).
+   * - 10
+     - The start-up row could pass a stuck bias.
+     - medium
+     - The measure fails when the final current is under half its design value
+       or the start-up branch still carries over 1% of it.
+     - ``startup`` bench; its planted fault is not built yet (pending).
+   * - 11
+     - Bias start-up time was budgeted against the wrong row.
+     - medium
+     - A 1 us target from 90% supply to a settled bias, reported by the
+       ``startup`` bench.
+     - ``startup`` bench; ``dc`` row ``convert``.
+   * - 12
+     - The 10 kHz mode's long resistors add their own delay.
+     - medium
+     - The calculator runs on each mode's own measured pulses, and Cff has a
+       leg for each mode.
+     - ``make pulses``; ``impulse`` row in both modes.
+   * - 13
+     - Parallel legs of one 128 kOhm unit keep the long leg's distributed delay
+       in the 40 kHz mode (0.4 T), and the delay follows the untrimmed
+       resistance.
+     - high
+     - Every resistive path has its own resistor in each mode, drawn as four
+       series rsil segments so that the distributed delay is simulated.
+     - ``make pulses`` (measured delay of each path); ``impulse`` row in both
+       modes.
+   * - 14
+     - Finite GBW lengthens the effective RC by about 4% in the 40 kHz mode and
+       1% in the 10 kHz mode, so one trim code per corner fits only one mode.
+     - medium
+     - The search runs once per corner in the 40 kHz mode and every bench uses
+       that code in both modes. The 40 kHz resistors are 3% below a quarter of
+       the 10 kHz ones.
+     - ``trim`` bench prints the residual of both modes at the searched code.

@@ -1,0 +1,321 @@
+"""Command benches: the trim search, then the trimmed deck of each RC-dependent bench."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .design import MODES, STATE1_V, STATE2_V, FULL_SCALE_V
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+ERROR_PATTERNS = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|"
+                            r"doAnalyses: |run simulation\(s\) aborted", re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or could not be read."""
+
+
+def log(message):
+    print(f"bench: {message}", flush=True)
+
+
+class Simulation:
+    """One corner of one command bench: its header, cells and run folder."""
+
+    def __init__(self, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not environ.get(name)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.vddd = float(environ.get("SIGNOFF_VDDD", environ["SIGNOFF_VDD"]))
+        self.corner = environ.get("SIGNOFF_CORNER", "unknown")
+        self.environ = environ
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+    def parameter(self, name, default=None):
+        value = self.environ.get(f"SIGNOFF_{name.upper()}")
+        if value in (None, "", "none"):
+            if default is None:
+                raise BenchError(f"parameter {name} is not set")
+            return default
+        return float(value)
+
+    def deck(self, bench, tag, params, extra=""):
+        """Write the bench's deck with the corner's header and cells and the given parameters."""
+        lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+        body = []
+        for line in lines[1:]:
+            if line.startswith(".param ") and "{" not in line:
+                pairs = re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param "):])
+                line = ".param " + " ".join(f"{name}={params.get(name, value)}" for name, value in pairs)
+            body.append(line)
+        text = [lines[0], f".include {self.header}", f".include {self.netlist}"]
+        if extra:
+            text.append(f".include {extra}")
+        path = self.folder / f"{tag}.sp"
+        path.write_text("\n".join(text + body) + "\n")
+        return path
+
+    def run(self, bench, tag, params, extra=""):
+        deck = self.deck(bench, tag, params, extra)
+        log(f"running {deck.name} at {self.corner}")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=dict(self.environ),
+                                capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        (self.folder / f"{tag}.log").write_text(output)
+        failure = ERROR_PATTERNS.search(output)
+        if result.returncode != 0 or failure:
+            detail = failure.group(0) if failure else f"exit code {result.returncode}"
+            raise BenchError(f"ngspice failed on {deck.name} ({detail}); see {tag}.log")
+        return output
+
+    def table(self, name):
+        """Read a wrdata file: time then value pairs; returns time and the value columns."""
+        path = self.folder / name
+        if not path.is_file():
+            raise BenchError(f"{name} was not written")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+            raise BenchError(f"{name} holds no usable samples")
+        return data[:, 0], data[:, 1::2]
+
+
+def sample(time, wave, instants):
+    """Return the waveform at the given instants, linearly interpolated."""
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise BenchError("a sampling instant lies outside the simulated time")
+    return np.interp(instants, time, wave)
+
+
+def code_bits(code):
+    return {"trim_code": int(code)}
+
+
+# trim search
+
+def trim_search(sim, mode=1):
+    """Measure each integrator's effective RC at every code and choose the code.
+
+    The trim deck steps the code once a segment of five periods and toggles
+    each integrator's input by 0.2 FS (int1) or 0.06 V (int2) in the middle of
+    the segment; the slope change there gives the effective RC.
+    """
+    period = MODES[mode].period_s
+    sim.run("trim", f"trim_mode{mode}", {"mode": mode})
+    time, waves = sim.table("trim.dat")
+    nominal_first = FULL_SCALE_V * period / STATE1_V
+    nominal_second = period * STATE1_V / STATE2_V
+    first, second = [], []
+    for code in range(measure.TRIM_CODES):
+        start = code * 5 * period
+        before = (start + 0.9 * period, start + 2.4 * period)
+        after = (start + 3.0 * period, start + 4.9 * period)
+        first.append(measure.step_rc(time, waves[:, 0], 0.08, before, after) / nominal_first)
+        second.append(measure.step_rc(time, waves[:, 1], 0.06, before, after) / nominal_second)
+    first, second = np.array(first), np.array(second)
+    code, residual = measure.choose_trim(first, second)
+    log(f"mode {mode} RC ratios, first integrator: {np.array2string(first, precision=4)}")
+    log(f"mode {mode} RC ratios, second integrator: {np.array2string(second, precision=4)}")
+    log(f"chosen code {code}, residual {100 * residual:.2f}%")
+    return code, residual, first, second
+
+
+def bench_trim(sim):
+    code, residual, _, _ = trim_search(sim, mode=1)
+    _, _, first, second = trim_search(sim, mode=0)
+    other = max(abs(first[code] - 1), abs(second[code] - 1))
+    print(f"trim_code = {code}")
+    print(f"residual_pct = {100 * max(residual, other):.3f}")
+    print(f"residual_40k_pct = {100 * residual:.3f}")
+    print(f"residual_10k_pct = {100 * other:.3f}")
+
+
+# loop impulse response
+
+IMPULSE_CLOCKS = 17
+SWAP_AT = 6
+EDGE_NS = 0.2
+
+
+def drive_pwl(bits, period, vdd, lag):
+    """PWL points of a logic level that takes bit n shortly after clock edge n."""
+    points = [(0.0, bits[0] * vdd)]
+    for n in range(1, len(bits)):
+        if bits[n] != bits[n - 1]:
+            t = n * period + lag
+            points += [(t, bits[n - 1] * vdd), (t + EDGE_NS * 1e-9, bits[n] * vdd)]
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def drive_copies(sim, bits, other, period):
+    """Write the D patterns of the two copies and their flip-flops' first state."""
+    stimulus = sim.folder / "loop_filter_drive.spice"
+    stimulus.write_text("\n".join([
+        "* drive patterns of the two copies",
+        f"VDA da_src 0 pwl({drive_pwl(bits, period, sim.vdd, 2e-9)})",
+        f"VDB db_src 0 pwl({drive_pwl(other, period, sim.vdd, 2e-9)})",
+        f".ic v(b_a)=0 v(bb_a)={sim.vdd} v(b_b)=0 v(bb_b)={sim.vdd}",
+    ]) + "\n")
+    return stimulus.name
+
+
+def bench_impulse(sim):
+    mode = int(sim.parameter("mode"))
+    period = MODES[mode].period_s
+    code, residual, _, _ = trim_search(sim, mode=1)
+    bits, ideal_inputs = measure.ideal_loop_bits(IMPULSE_CLOCKS)
+    swapped = bits.copy()
+    swapped[[SWAP_AT, SWAP_AT + 1]] = swapped[[SWAP_AT + 1, SWAP_AT]]
+    drive = drive_copies(sim, bits, swapped, period)
+    sim.run("loop_filter", f"impulse_mode{mode}", {"mode": mode, "trim_code": code, "clocks": IMPULSE_CLOCKS},
+            extra=drive)
+    time, waves = sim.table("impulse.dat")
+    instants = np.arange(IMPULSE_CLOCKS) * period
+    base = sample(time, waves[:, 0], instants)
+    other = sample(time, waves[:, 1], instants)
+    samples = measure.doublet_impulse(base, other, bits, SWAP_AT, STATE2_V, ideal_baseline=ideal_inputs)
+    log(f"impulse samples 1..8: {np.array2string(samples, precision=3)}")
+    print(f"trim_code = {code}")
+    print(f"error_pct = {measure.impulse_error_pct(samples):.3f}")
+
+
+# feedback pulses for the loop coefficient calculator
+
+FLIP_AT = 6
+PULSE_END = 1.95
+
+
+def bench_pulses(sim):
+    """Write each path's pulse, from one flipped bit, for both modes."""
+    code, residual, _, _ = trim_search(sim, mode=1)
+    bits, _ = measure.ideal_loop_bits(IMPULSE_CLOCKS)
+    flipped = bits.copy()
+    flipped[FLIP_AT] = 1 - flipped[FLIP_AT]
+    for mode in (1, 0):
+        period = MODES[mode].period_s
+        drive = drive_copies(sim, bits, flipped, period)
+        sim.run("loop_filter", f"pulses_mode{mode}", {"mode": mode, "trim_code": code, "clocks": FLIP_AT + 3},
+                extra=drive)
+        time, waves = sim.table("pulses.dat")
+        phase = time / period - FLIP_AT
+        grid = np.linspace(0.0, PULSE_END, 391)
+        rows = ["# pulses of each path after one flipped bit, from benches/loop_filter.sp",
+                f"# corner {sim.corner}, mode {mode}, trim code {code}",
+                "time_periods,slow,fast_r,fast_c"]
+        columns = []
+        for index, name in enumerate(("slow", "fast_r", "fast_c")):
+            wave = np.interp(grid, phase, waves[:, index])
+            plateau = np.mean(wave[(grid > 1.2) & (grid < 1.45)])
+            if abs(plateau) < 1e-6:
+                raise BenchError(f"the {name} path shows no pulse")
+            columns.append(wave / plateau)
+            rise = grid[np.argmax(wave / plateau > 0.5)]
+            log(f"mode {mode} {name}: 50% at {rise:.3f} periods after the decision")
+        rows += [f"{t:.4f},{a:.6f},{b:.6f},{c:.6f}" for t, a, b, c in zip(grid, *columns)]
+        (sim.folder / f"pulses_mode{mode}.csv").write_text("\n".join(rows) + "\n")
+    print(f"trim_code = {code}")
+
+
+# DC and start-up
+
+DC_SETTLE = 64
+RAMP_S = 1e-6
+
+
+def closed_loop_bits(sim, time, bs, vddd, period, count):
+    """Bits from BS three quarters into each period, counted from the supply ramp."""
+    instants = (np.arange(count) + 0.75) * period
+    supply = sample(time, vddd, instants)
+    ready = int(np.argmax(supply > 0.9 * sim.vddd))
+    if supply[ready] <= 0.9 * sim.vddd:
+        raise BenchError("the digital supply never came up")
+    return ready, measure.sample_bits(sample(time, bs, instants[ready:]), sim.vddd)
+
+
+def bench_dc(sim):
+    vin = sim.parameter("vin")
+    mode = int(sim.parameter("mode", 1))
+    period = MODES[mode].period_s
+    code, residual, _, _ = trim_search(sim, mode=1)
+    count = DC_SETTLE + measure.DC_WINDOW
+    sim.run("dc", f"dc_vin{vin:+.2f}", {"mode": mode, "vin": vin, "trim_code": code, "clocks": count})
+    time, waves = sim.table("dc.dat")
+    bs, vddd, x1p, x1n, x2p, x2n, vcm = (waves[:, i] for i in range(7))
+    ready, bits = closed_loop_bits(sim, time, bs, vddd, period, count)
+    start = measure.start_clocks(bits, vin) + ready
+    mean_error = measure.dc_mean_error(bits, vin, DC_SETTLE - ready)
+    window = time >= DC_SETTLE * period
+    outputs = {"x1p": x1p[window], "x1n": x1n[window], "x2p": x2p[window], "x2n": x2n[window]}
+    common = float(np.mean(vcm[window]))
+    swing = measure.swing(outputs, common)
+
+    power_time, power_waves = sim.table("dc_power.dat")
+    inside = power_time >= DC_SETTLE * period
+    power = np.trapezoid(power_waves[inside, 0], power_time[inside]) / (power_time[inside][-1] - power_time[inside][0])
+    print(f"trim_code = {code}")
+    print(f"mean_error_fs = {abs(mean_error):.5f}")
+    print(f"swing_v = {swing:.4f}")
+    print(f"start_clocks = {start}")
+    print(f"analog_uw = {power * 1e6:.2f}")
+
+
+# sine
+
+SINE_SETTLE = 64
+SINE_FILL = 96
+SINE_PERIOD = 256
+SINE_AMPLITUDE = 10 ** (-6 / 20)
+
+
+def bench_sine(sim):
+    mode = int(sim.parameter("mode"))
+    period = MODES[mode].period_s
+    code, residual, _, _ = trim_search(sim, mode=1)
+    count = SINE_SETTLE + SINE_FILL + SINE_PERIOD
+    frequency = MODES[mode].bandwidth_hz
+    sim.run("sine", f"sine_mode{mode}", {"mode": mode, "trim_code": code, "clocks": count,
+                                         "frequency": frequency, "amplitude": SINE_AMPLITUDE})
+    time, waves = sim.table("sine.dat")
+    ready, bits = closed_loop_bits(sim, time, waves[:, 0], waves[:, 1], period, count)
+    if ready >= measure.DECIMATION:
+        raise BenchError("the supply took longer than one decimator output to come up")
+    # pad the ramp's first clocks with the settled pattern's start, outside the compared outputs
+    bits = np.concatenate((np.zeros(ready, dtype=int), bits))
+    cycles_per_clock = frequency * period
+    # the tone is sampled at the rising edges, which lie 0.1 ns after n T
+    first = (SINE_SETTLE + SINE_FILL) // measure.DECIMATION
+    error, delay = measure.sine_error(bits, SINE_AMPLITUDE, cycles_per_clock, 0.0, first)
+    log(f"fitted loop delay {delay:.3f} clocks")
+    print(f"trim_code = {code}")
+    print(f"error_fs = {error:.5f}")
+
+
+BENCH = {"trim": bench_trim, "impulse": bench_impulse, "pulses": bench_pulses, "dc": bench_dc, "sine": bench_sine}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCH))
+    args = parser.parse_args(argv)
+    try:
+        BENCH[args.bench](Simulation())
+    except (BenchError, measure.MeasurementError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
