@@ -7,7 +7,7 @@ closed loop at a DC input
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 .param t2={floor(trim_code / 4)}
 .param ramp=1u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * supplies and references ramp up together from 0 V
 VDDA vdda_src 0 pwl(0 0 {ramp} {vdd})
@@ -53,13 +53,14 @@ CBS bs 0 100f
 
 .control
 set num_threads=1
-save v(bs) v(vddd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) i(vdda) i(vrefp) i(vrefn) i(vvcm)
+save v(bs) v(vddd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(vdda) v(vrefp) v(vrefn)
+save i(vdda) i(vrefp) i(vrefn) i(vvcm)
 let tstep = period / 50
 let tstop = clocks * period
 tran $&tstep $&tstop 0 $&tstep
 wrdata dc.dat v(bs) v(vddd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
 * analog power: VDDA plus what the references deliver
-let power = -v(vdda_src) * i(vdda) + abs(v(vrefp_src) * i(vrefp)) + abs(v(vrefn_src) * i(vrefn)) + abs(v(vcm_src) * i(vvcm))
+let power = -v(vdda) * i(vdda) + abs(v(vrefp) * i(vrefp)) + abs(v(vrefn) * i(vrefn)) + abs(v(vcm) * i(vvcm))
 wrdata dc_power.dat power
 .endc
 .end

@@ -7,7 +7,7 @@ open loop filter, two copies driven apart by one or two bits
 .param t0={trim_code - 2 * floor(trim_code / 2)}
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 .param t2={floor(trim_code / 4)}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * supplies and references, shared by both copies
 VDDA vdda_src 0 {vdd}
@@ -47,10 +47,13 @@ RINPA inp_src inp_a 100
 RINNA inn_src inn_a 100
 RDA da_src d_a 50
 XBIASA vdda 0 ib1_a ib2_a bias
-XINT1A inp_a inn_a s1p_a s1n_a x1p_a x1n_a vcm ib1_a mode t0 t1 t2 vdda 0 int1
+* trim decoder shared by the blocks
+XDEC t0 t1 t2 th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 decoder
+
+XINT1A inp_a inn_a s1p_a s1n_a x1p_a x1n_a vcm ib1_a mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 int1
 XDAC1A b_a bb_a vrefp vrefn s1p_a s1n_a mode vdda 0 dac_slow
-XINT2A x1n_a x1p_a s2p_a s2n_a x2p_a x2n_a vcm ib2_a mode t0 t1 t2 vdda 0 int2
-XCOREA x2n_a x2p_a clk q_a d_a b_a bb_a s2p_a s2n_a bs_a mode t0 t1 t2 vrefp vrefn vdda vddd 0 core
+XINT2A x1n_a x1p_a s2p_a s2n_a x2p_a x2n_a vcm ib2_a mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 int2
+XCOREA x2n_a x2p_a clk q_a d_a b_a bb_a s2p_a s2n_a bs_a mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vrefp vrefn vdda vddd 0 core
 CBSA bs_a 0 100f
 
 * copy b, the same bits with one adjacent pair swapped
@@ -58,10 +61,10 @@ RINPB inp_src inp_b 100
 RINNB inn_src inn_b 100
 RDB db_src d_b 50
 XBIASB vdda 0 ib1_b ib2_b bias
-XINT1B inp_b inn_b s1p_b s1n_b x1p_b x1n_b vcm ib1_b mode t0 t1 t2 vdda 0 int1
+XINT1B inp_b inn_b s1p_b s1n_b x1p_b x1n_b vcm ib1_b mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 int1
 XDAC1B b_b bb_b vrefp vrefn s1p_b s1n_b mode vdda 0 dac_slow
-XINT2B x1n_b x1p_b s2p_b s2n_b x2p_b x2n_b vcm ib2_b mode t0 t1 t2 vdda 0 int2
-XCOREB x2n_b x2p_b clk q_b d_b b_b bb_b s2p_b s2n_b bs_b mode t0 t1 t2 vrefp vrefn vdda vddd 0 core
+XINT2B x1n_b x1p_b s2p_b s2n_b x2p_b x2n_b vcm ib2_b mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 int2
+XCOREB x2n_b x2p_b clk q_b d_b b_b bb_b s2p_b s2n_b bs_b mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vrefp vrefn vdda vddd 0 core
 CBSB bs_b 0 100f
 
 * both copies start with empty integrators

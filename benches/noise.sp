@@ -39,9 +39,12 @@ XDBBN bb b 0 0 sg13_lv_nmos w=1u l=0.13u
 
 * bias, first integrator with its slow dac, second integrator as its load
 XBIAS vdda 0 ib1 ib2 bias
-X1 inp inn sum1p sum1n out1p out1n vcm ib1 mode trim0 trim1 trim2 vdda 0 int1
+* trim decoder shared by the blocks
+XDEC trim0 trim1 trim2 th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 decoder
+
+X1 inp inn sum1p sum1n out1p out1n vcm ib1 mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 int1
 XDAC b bb vrefp vrefn sum1p sum1n mode vdda 0 dac_slow
-X2 out1n out1p sum2p sum2n out2p out2n vcm ib2 mode trim0 trim1 trim2 vdda 0 int2
+X2 out1n out1p sum2p sum2n out2p out2n vcm ib2 mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 int2
 
 * comparator input, wire estimate
 CQP out2p 0 20f

@@ -41,7 +41,10 @@ CSUMP fbp 0 5p
 RSUMN fbn sum 100
 CSUMN fbn 0 5p
 
-XDUT qinp qinn clk q q b bb fbp fbn bs mode trim0 trim1 trim2 vrefp vrefn vdda vddd 0 core
+* trim decoder shared by the blocks
+XDEC trim0 trim1 trim2 th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 decoder
+
+XDUT qinp qinn clk q q b bb fbp fbn bs mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vrefp vrefn vdda vddd 0 core
 
 * slow DAC switch gates on B and BB, and wire estimates
 XMBP vrefp b vrefp vdda sg13_lv_pmos w=4u l=0.13u

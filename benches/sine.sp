@@ -7,7 +7,7 @@ closed loop with a tone at the band edge
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 .param t2={floor(trim_code / 4)}
 .param ramp=1u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * supplies and references ramp up together from 0 V
 VDDA vdda_src 0 pwl(0 0 {ramp} {vdd})

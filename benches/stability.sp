@@ -36,7 +36,10 @@ VINN inn_src 0 0.6
 RINN inn_src inn 100
 
 * first integrator, broken between its ota and its loads
-X1 inp inn sum1p sum1n drive1p drive1n out1p out1n vcm1 ib1 mode trim0 trim1 trim2 vdda 0 int1_open
+* trim decoder shared by the blocks
+XDEC trim0 trim1 trim2 th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 decoder
+
+X1 inp inn sum1p sum1n drive1p drive1n out1p out1n vcm1 ib1 mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 int1_open
 VI1P out1p drive1p dc 0 ac 0
 VI1N out1n drive1n dc 0 ac 0
 II1P 0 out1p dc 0 ac 0
@@ -70,7 +73,7 @@ L1P out1p sum1p 5e11
 L1N out1n sum1n 5e11
 
 * second integrator, input from the first, broken the same way
-X2 out1n out1p sum2p sum2n drive2p drive2n out2p out2n vcm2 ib2 mode trim0 trim1 trim2 vdda 0 int2_open
+X2 out1n out1p sum2p sum2n drive2p drive2n out2p out2n vcm2 ib2 mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 int2_open
 VI2P out2p drive2p dc 0 ac 0
 VI2N out2n drive2n dc 0 ac 0
 II2P 0 out2p dc 0 ac 0
@@ -108,11 +111,18 @@ L2N out2n sum2n 5e11
 CQP out2p 0 30f
 CQN out2n 0 30f
 
+* Start the operating point near common mode. The bench inductors tie each ota's inputs
+* to its outputs at DC, so a railed state with the input pair off is also a solution.
+.nodeset v(sum1p)=0.6 v(sum1n)=0.6 v(out1p)=0.6 v(out1n)=0.6 v(drive1p)=0.6 v(drive1n)=0.6
+.nodeset v(sum2p)=0.6 v(sum2n)=0.6 v(out2p)=0.6 v(out2n)=0.6 v(drive2p)=0.6 v(drive2n)=0.6
++ v(x1.xota.firstp)=0.8 v(x1.xota.firstn)=0.8 v(x1.xota.tail)=0.3 v(x1.xota.cmctl)=0.7 v(x1.xota.cmsense)=0.6
++ v(x2.xota.firstp)=0.8 v(x2.xota.firstn)=0.8 v(x2.xota.tail)=0.3 v(x2.xota.cmctl)=0.7 v(x2.xota.cmsense)=0.6
+
 .control
 set num_threads=1
 save v(vdda) v(drive1p) v(drive1n) v(out1p) v(out1n) v(sum1p) v(sum1n) i(VI1P) i(VI1N)
 + v(drive2p) v(drive2n) v(out2p) v(out2n) v(sum2p) v(sum2n) i(VI2P) i(VI2N) i(VDDA)
-+ v(vcm1) v(vcm2) v(x1.xota.cmsense) v(x2.xota.cmsense)
++ v(vcm1) v(vcm2) v(x1.xota.cmsense) v(x2.xota.cmsense) v(x1.xota.cmctl) v(x2.xota.cmctl)
 op
 let supply = v(vdda)
 set vs = "$&supply"
@@ -156,9 +166,12 @@ foreach setting 1.0 1.7 0.0 0.7
   set code_now = "$&code"
 
   foreach stage 1 2
-    * kind 0 is the differential loop, broken at the ota outputs by Tian's injection
-    * pair. Kind 1 is the common-mode loop, which closes inside the ota, driven at the
-    * reference input of its error amplifier and read at the sense node.
+    * Kind 0 is the differential loop, broken at the ota outputs by Tian's injection
+    * pair. Kind 1 is the common-mode loop, which closes inside the ota. Its gain is
+    * the product of two closed-loop ratios at the control node, from the reference
+    * drive (control to sense) and from a common-mode current at the outputs (sense to
+    * control), because a drive at the reference alone also moves the error amplifier's
+    * own common mode and reads its tail's output conductance as loop gain.
     foreach kind 0 1
       if $kind = 0
         set loop = dm
@@ -187,9 +200,16 @@ foreach setting 1.0 1.7 0.0 0.7
         set loop = cm
         alter VCMI{$stage} acmag = 1
         ac dec 20 1 1g
-        let sense = v(x{$stage}.xota.cmsense)
-        let loopgain = sense / (v(vcm{$stage}) - sense)
+        let from_control = v(x{$stage}.xota.cmsense) / v(x{$stage}.xota.cmctl)
+        set cplot = $curplot
         alter VCMI{$stage} acmag = 0
+        alter II{$stage}P acmag = 1
+        alter II{$stage}N acmag = 1
+        ac dec 20 1 1g
+        let to_control = v(x{$stage}.xota.cmctl) / v(x{$stage}.xota.cmsense)
+        let loopgain = -to_control * {$cplot}.from_control
+        alter II{$stage}P acmag = 0
+        alter II{$stage}N acmag = 0
       end
 
       * phase margin at every falling unity crossing
@@ -205,6 +225,7 @@ foreach setting 1.0 1.7 0.0 0.7
           if magnitude[k] < 1
             let share = (magnitude[k - 1] - 1) / (magnitude[k - 1] - magnitude[k])
             let here = 180 + phase[k - 1] + share * (phase[k] - phase[k - 1])
+            let here = here - 360 * floor((here + 180) / 360)
             if here < margin
               let margin = here
               let crossing = real(f[k - 1]) + share * real(f[k] - f[k - 1])

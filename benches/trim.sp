@@ -3,7 +3,7 @@ trim search on both integrators
 .csparam period={mode > 0.5 ? 97.65625n : 390.625n}
 .param period={mode > 0.5 ? 97.65625n : 390.625n}
 .param span={segment * period}
-.option method=gear
+.option method=gear reltol=1e-3
 
 * supplies and references
 VDDA vdda_src 0 {vdd}
@@ -51,10 +51,13 @@ RIN2P in2p_src in2p 100
 RIN2N in2n_src in2n 100
 
 XBIAS vdda 0 ib1 ib2 bias
-XINT1 in1p in1n s1p s1n x1p x1n vcm ib1 mode t0 t1 t2 vdda 0 int1
+* trim decoder shared by the blocks
+XDEC t0 t1 t2 th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 decoder
+
+XINT1 in1p in1n s1p s1n x1p x1n vcm ib1 mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 int1
 XDAC1 b bb vrefp vrefn s1p s1n mode vdda 0 dac_slow
-XINT2 in2p in2n s2p s2n x2p x2n vcm ib2 mode t0 t1 t2 vdda 0 int2
-XCORE x2n x2p clk q d b bb s2p s2n bs mode t0 t1 t2 vrefp vrefn vdda vddd 0 core
+XINT2 in2p in2n s2p s2n x2p x2n vcm ib2 mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 int2
+XCORE x2n x2p clk q d b bb s2p s2n bs mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vrefp vrefn vdda vddd 0 core
 CBS bs 0 100f
 
 * start with empty integrators

@@ -1,5 +1,5 @@
 * quantizer core
-.subckt core QINP QINN CLK Q D B BB FBP FBN BS MODE TRIM0 TRIM1 TRIM2 VREFP VREFN VDDA VDDD VSS
+.subckt core QINP QINN CLK Q D B BB FBP FBN BS MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VDDD VSS
 
 XCLK CLK CK CKB VDDA VSS clock_buffer
 
@@ -10,7 +10,7 @@ XLAT OUTN OUTP Q VDDA VSS sr_latch
 * retime on the falling edge
 XFF D CK CKB B BB VDDA VSS retime_flop
 
-XDAC B BB FBP FBN MODE TRIM0 TRIM1 TRIM2 VREFP VREFN VDDA VSS dac_fast
+XDAC B BB FBP FBN MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS dac_fast
 
 XBS B BS VDDD VSS bitstream_buffer
 .ends core

@@ -1,11 +1,11 @@
 * first integrator
-.subckt int1 INP INN SUMP SUMN OUTP OUTN VCM IB MODE TRIM0 TRIM1 TRIM2 VDDA VSS
-Xloop INP INN SUMP SUMN OUTP OUTN OUTP OUTN VCM IB MODE TRIM0 TRIM1 TRIM2 VDDA VSS int1_open
+.subckt int1 INP INN SUMP SUMN OUTP OUTN VCM IB MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VSS
+Xloop INP INN SUMP SUMN OUTP OUTN OUTP OUTN VCM IB MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VSS int1_open
 .ends int1
 
 * The ota drives DRIVEP and DRIVEN and every outer load sits on OUTP and OUTN, so a
 * testbench can break the differential loop between them. The integrator ties them.
-.subckt int1_open INP INN SUMP SUMN DRIVEP DRIVEN OUTP OUTN VCM IB MODE TRIM0 TRIM1 TRIM2 VDDA VSS
+.subckt int1_open INP INN SUMP SUMN DRIVEP DRIVEN OUTP OUTN VCM IB MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VSS
 
 * amplifier, summing node P to the inverting input
 Xota SUMN SUMP DRIVEP DRIVEN VCM IB VDDA VSS ota
@@ -15,96 +15,96 @@ XMIP MODEB MODE VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XMIN MODEB MODE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * input legs, P side
-XRFASTP1 INP FASTP1 VSS rsil w=0.5u l=574.4u
-XRFASTP2 FASTP1 FASTP2 VSS rsil w=0.5u l=574.4u
-XRFASTP3 FASTP2 FASTP3 VSS rsil w=0.5u l=574.4u
-XRFASTP4 FASTP3 FASTP VSS rsil w=0.5u l=574.4u
-XSFASTPN FASTP MODE SUMP VSS sg13_lv_nmos w=130u l=0.13u ; 1% of 31k at 38 kOhm um, ss
-XSFASTPP FASTP MODEB SUMP VDDA sg13_lv_pmos w=130u l=0.13u
+* The 40 kHz leg is 30.4 k, 5% under a quarter of 128 k, because finite GBW stretches the
+* effective RC more in that mode; both modes then share one trim code.
+XRFASTP1 INP FASTP1 VSS rsil w=0.5u l=563.1u
+XRFASTP2 FASTP1 FASTP2 VSS rsil w=0.5u l=563.1u
+XRFASTP3 FASTP2 FASTP3 VSS rsil w=0.5u l=563.1u
+XRFASTP4 FASTP3 FASTP VSS rsil w=0.5u l=563.1u
+XSFASTPN FASTP MODE SUMP VSS sg13_lv_nmos w=130u l=0.13u ng=26 ; 1% of 30.4k at 38 kOhm um, ss
+XSFASTPP FASTP MODEB SUMP VDDA sg13_lv_pmos w=130u l=0.13u ng=26
 XRSLOWP1 INP SLOWP1 VSS rsil w=0.5u l=2375.7u
 XRSLOWP2 SLOWP1 SLOWP2 VSS rsil w=0.5u l=2375.7u
 XRSLOWP3 SLOWP2 SLOWP3 VSS rsil w=0.5u l=2375.7u
 XRSLOWP4 SLOWP3 SLOWP VSS rsil w=0.5u l=2375.7u
-XSSLOWPN SLOWP MODEB SUMP VSS sg13_lv_nmos w=32u l=0.13u ; 1% of 128k at 38 kOhm um, ss
-XSSLOWPP SLOWP MODE SUMP VDDA sg13_lv_pmos w=32u l=0.13u
+XSSLOWPN SLOWP MODEB SUMP VSS sg13_lv_nmos w=32u l=0.13u ng=8 ; 1% of 128k at 38 kOhm um, ss
+XSSLOWPP SLOWP MODE SUMP VDDA sg13_lv_pmos w=32u l=0.13u ng=8
 
 * input legs, N side
-XRFASTN1 INN FASTN1 VSS rsil w=0.5u l=574.4u
-XRFASTN2 FASTN1 FASTN2 VSS rsil w=0.5u l=574.4u
-XRFASTN3 FASTN2 FASTN3 VSS rsil w=0.5u l=574.4u
-XRFASTN4 FASTN3 FASTN VSS rsil w=0.5u l=574.4u
-XSFASTNN FASTN MODE SUMN VSS sg13_lv_nmos w=130u l=0.13u ; 1% of 31k at 38 kOhm um, ss
-XSFASTNP FASTN MODEB SUMN VDDA sg13_lv_pmos w=130u l=0.13u
+XRFASTN1 INN FASTN1 VSS rsil w=0.5u l=563.1u
+XRFASTN2 FASTN1 FASTN2 VSS rsil w=0.5u l=563.1u
+XRFASTN3 FASTN2 FASTN3 VSS rsil w=0.5u l=563.1u
+XRFASTN4 FASTN3 FASTN VSS rsil w=0.5u l=563.1u
+XSFASTNN FASTN MODE SUMN VSS sg13_lv_nmos w=130u l=0.13u ng=26 ; 1% of 30.4k at 38 kOhm um, ss
+XSFASTNP FASTN MODEB SUMN VDDA sg13_lv_pmos w=130u l=0.13u ng=26
 XRSLOWN1 INN SLOWN1 VSS rsil w=0.5u l=2375.7u
 XRSLOWN2 SLOWN1 SLOWN2 VSS rsil w=0.5u l=2375.7u
 XRSLOWN3 SLOWN2 SLOWN3 VSS rsil w=0.5u l=2375.7u
 XRSLOWN4 SLOWN3 SLOWN VSS rsil w=0.5u l=2375.7u
-XSSLOWNN SLOWN MODEB SUMN VSS sg13_lv_nmos w=32u l=0.13u ; 1% of 128k at 38 kOhm um, ss
-XSSLOWNP SLOWN MODE SUMN VDDA sg13_lv_pmos w=32u l=0.13u
+XSSLOWNN SLOWN MODEB SUMN VSS sg13_lv_nmos w=32u l=0.13u ng=8 ; 1% of 128k at 38 kOhm um, ss
+XSSLOWNP SLOWN MODE SUMN VDDA sg13_lv_pmos w=32u l=0.13u ng=8
 
-* trim decoder
-Xdec TRIM0 TRIM1 TRIM2 TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VSS decoder
 
 * capacitor bank, P side
 XCBP SUMP OUTP cap_cmim w=61.77u l=61.77u
 XC1P SUMP LEGP1 cap_cmim w=19.10u l=19.10u
-XS1PN LEGP1 TH1 OUTP VSS sg13_lv_nmos w=16u l=0.13u
-XS1PP LEGP1 THB1 OUTP VDDA sg13_lv_pmos w=16u l=0.13u
+XS1PN LEGP1 TH1 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS1PP LEGP1 THB1 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS1PH LEGP1 TH1 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC2P SUMP LEGP2 cap_cmim w=20.00u l=20.00u
-XS2PN LEGP2 TH2 OUTP VSS sg13_lv_nmos w=16u l=0.13u
-XS2PP LEGP2 THB2 OUTP VDDA sg13_lv_pmos w=16u l=0.13u
+XS2PN LEGP2 TH2 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS2PP LEGP2 THB2 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS2PH LEGP2 TH2 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC3P SUMP LEGP3 cap_cmim w=20.94u l=20.94u
-XS3PN LEGP3 TH3 OUTP VSS sg13_lv_nmos w=16u l=0.13u
-XS3PP LEGP3 THB3 OUTP VDDA sg13_lv_pmos w=16u l=0.13u
+XS3PN LEGP3 TH3 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS3PP LEGP3 THB3 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS3PH LEGP3 TH3 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC4P SUMP LEGP4 cap_cmim w=21.92u l=21.92u
-XS4PN LEGP4 TH4 OUTP VSS sg13_lv_nmos w=16u l=0.13u
-XS4PP LEGP4 THB4 OUTP VDDA sg13_lv_pmos w=16u l=0.13u
+XS4PN LEGP4 TH4 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS4PP LEGP4 THB4 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS4PH LEGP4 TH4 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC5P SUMP LEGP5 cap_cmim w=22.95u l=22.95u
-XS5PN LEGP5 TH5 OUTP VSS sg13_lv_nmos w=16u l=0.13u
-XS5PP LEGP5 THB5 OUTP VDDA sg13_lv_pmos w=16u l=0.13u
+XS5PN LEGP5 TH5 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS5PP LEGP5 THB5 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS5PH LEGP5 TH5 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC6P SUMP LEGP6 cap_cmim w=24.03u l=24.03u
-XS6PN LEGP6 TH6 OUTP VSS sg13_lv_nmos w=16u l=0.13u
-XS6PP LEGP6 THB6 OUTP VDDA sg13_lv_pmos w=16u l=0.13u
+XS6PN LEGP6 TH6 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS6PP LEGP6 THB6 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS6PH LEGP6 TH6 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC7P SUMP LEGP7 cap_cmim w=25.16u l=25.16u
-XS7PN LEGP7 TH7 OUTP VSS sg13_lv_nmos w=16u l=0.13u
-XS7PP LEGP7 THB7 OUTP VDDA sg13_lv_pmos w=16u l=0.13u
+XS7PN LEGP7 TH7 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS7PP LEGP7 THB7 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS7PH LEGP7 TH7 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
 
 * capacitor bank, N side
 XCBN SUMN OUTN cap_cmim w=61.77u l=61.77u
 XC1N SUMN LEGN1 cap_cmim w=19.10u l=19.10u
-XS1NN LEGN1 TH1 OUTN VSS sg13_lv_nmos w=16u l=0.13u
-XS1NP LEGN1 THB1 OUTN VDDA sg13_lv_pmos w=16u l=0.13u
+XS1NN LEGN1 TH1 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS1NP LEGN1 THB1 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS1NH LEGN1 TH1 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC2N SUMN LEGN2 cap_cmim w=20.00u l=20.00u
-XS2NN LEGN2 TH2 OUTN VSS sg13_lv_nmos w=16u l=0.13u
-XS2NP LEGN2 THB2 OUTN VDDA sg13_lv_pmos w=16u l=0.13u
+XS2NN LEGN2 TH2 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS2NP LEGN2 THB2 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS2NH LEGN2 TH2 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC3N SUMN LEGN3 cap_cmim w=20.94u l=20.94u
-XS3NN LEGN3 TH3 OUTN VSS sg13_lv_nmos w=16u l=0.13u
-XS3NP LEGN3 THB3 OUTN VDDA sg13_lv_pmos w=16u l=0.13u
+XS3NN LEGN3 TH3 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS3NP LEGN3 THB3 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS3NH LEGN3 TH3 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC4N SUMN LEGN4 cap_cmim w=21.92u l=21.92u
-XS4NN LEGN4 TH4 OUTN VSS sg13_lv_nmos w=16u l=0.13u
-XS4NP LEGN4 THB4 OUTN VDDA sg13_lv_pmos w=16u l=0.13u
+XS4NN LEGN4 TH4 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS4NP LEGN4 THB4 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS4NH LEGN4 TH4 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC5N SUMN LEGN5 cap_cmim w=22.95u l=22.95u
-XS5NN LEGN5 TH5 OUTN VSS sg13_lv_nmos w=16u l=0.13u
-XS5NP LEGN5 THB5 OUTN VDDA sg13_lv_pmos w=16u l=0.13u
+XS5NN LEGN5 TH5 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS5NP LEGN5 THB5 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS5NH LEGN5 TH5 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC6N SUMN LEGN6 cap_cmim w=24.03u l=24.03u
-XS6NN LEGN6 TH6 OUTN VSS sg13_lv_nmos w=16u l=0.13u
-XS6NP LEGN6 THB6 OUTN VDDA sg13_lv_pmos w=16u l=0.13u
+XS6NN LEGN6 TH6 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS6NP LEGN6 THB6 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS6NH LEGN6 TH6 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
 XC7N SUMN LEGN7 cap_cmim w=25.16u l=25.16u
-XS7NN LEGN7 TH7 OUTN VSS sg13_lv_nmos w=16u l=0.13u
-XS7NP LEGN7 THB7 OUTN VDDA sg13_lv_pmos w=16u l=0.13u
+XS7NN LEGN7 TH7 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
+XS7NP LEGN7 THB7 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS7NH LEGN7 TH7 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
 
 * wire estimates

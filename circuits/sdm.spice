@@ -4,15 +4,18 @@
 * bias for both OTAs
 XBIAS VDDA VSS IB1 IB2 bias
 
+* one trim decoder for the three capacitor banks
+XDEC TRIM0 TRIM1 TRIM2 TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VSS decoder
+
 * first integrator and slow DAC
-XINT1 INP INN SUM1P SUM1N X1P X1N VCM IB1 MODE TRIM0 TRIM1 TRIM2 VDDA VSS int1
+XINT1 INP INN SUM1P SUM1N X1P X1N VCM IB1 MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VSS int1
 XDAC1 B BB VREFP VREFN SUM1P SUM1N MODE VDDA VSS dac_slow
 
 * second integrator, crossed so that x2 follows +x1
-XINT2 X1N X1P SUM2P SUM2N X2P X2N VCM IB2 MODE TRIM0 TRIM1 TRIM2 VDDA VSS int2
+XINT2 X1N X1P SUM2P SUM2N X2P X2N VCM IB2 MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VSS int2
 
 * quantizer, retiming and fast DAC, with the latch output tied to the flip-flop input
-XCORE X2N X2P CLK Q Q B BB SUM2P SUM2N BS MODE TRIM0 TRIM1 TRIM2 VREFP VREFN VDDA VDDD VSS core
+XCORE X2N X2P CLK Q Q B BB SUM2P SUM2N BS MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VDDD VSS core
 
 * estimated wire loads between blocks
 CW_B B VSS 25f

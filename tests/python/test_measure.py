@@ -189,3 +189,14 @@ def test_slope_rc_known_answer():
     assert measure.slope_rc(time, output, 0.1, (0.2e-6, 0.8e-6)) == pytest.approx(260e-9)
     with pytest.raises(MeasurementError):
         measure.slope_rc(time, np.full(101, 0.6), 0.1, (0.2e-6, 0.8e-6))
+
+
+def test_step_rc_cancels_a_constant_ramp():
+    time = np.linspace(0, 2e-6, 201)
+    rc = 195e-9
+    output = 0.6 + 0.02 / rc * time - np.where(time > 1e-6, 0.05 / rc * (time - 1e-6), 0.0)
+    assert measure.step_rc(time, output, 0.05, (0.2e-6, 0.9e-6), (1.1e-6, 1.9e-6)) == pytest.approx(rc)
+    with pytest.raises(MeasurementError, match="does not respond"):
+        measure.step_rc(time, 0.6 + 0.02 / rc * time, 0.05, (0.2e-6, 0.9e-6), (1.1e-6, 1.9e-6))
+    with pytest.raises(MeasurementError, match="too few"):
+        measure.step_rc(time, output, 0.05, (0.2e-6, 0.201e-6), (1.1e-6, 1.9e-6))

@@ -1,0 +1,65 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix taken.
+Figures are from the schematic at the corner named, from the bench named.
+
+## Bias
+
+- **Start-up pull-up too strong.** The first pull-up of the start-up node (PMOS
+  0.15/10 um with its gate at VSS) drew 0.4 to 0.9 uA and left the node at 0.45 V
+  at ss and 1.32 V, close to turning the start-up device on in normal running.
+  The pull-up is now gated from the cascode gate node and built from two 20 um
+  long devices in series, which draws 36 nA.
+- **Start-up too late on a 1 us ramp.** The weak pull-up could not follow the
+  ramp, so the core started at its end and took 0.79 us to settle. A 54 fF
+  capacitor from the start-up node to VDDA and shorter mirror devices bring the
+  1% settling to 0.15 us after 90% supply (`startup` bench, every corner).
+- **A stuck bias cannot be made by removing the start-up device.** With the
+  start-up device removed, the core still starts from leakage, 3.2 us late at
+  tt, 0 C on a 1 us ramp. Holding the start-up device on (gate at VDDA) is caught
+  by the `startup` measure, which then prints 1000 us.
+
+## Slow DAC
+
+- **Wide single fingers simulate with the wrong resistance.** A 60 um PMOS drawn
+  as one finger showed 3.1 kOhm against 106 Ohm with six fingers at ss, and a
+  130 um NMOS 26 Ohm against 56 Ohm with 26 fingers at tt. Every wide switch is
+  drawn with fingers of 5 um or less.
+- **Switch resistance moves with VDDA.** At ss the NMOS that passes VREFN
+  changes by about -124 Ohm/V (360 um) and the PMOS, through its body at VDDA,
+  by +73 Ohm/V (60 um). The pair is sized so that the two nearly cancel in the
+  differential current, leaving -51, +30 and +31 Ohm/V at slow, tt and fast.
+
+## Quantizer core
+
+- **Latch hysteresis.** A NAND SR latch fed straight from the StrongARM outputs
+  loaded them by an amount that depended on the held state, and both 1 mV
+  decisions repeated the previous bit. An inverter now buffers each comparator
+  output ahead of a NOR latch, and 0.2 mV resolves after a 50 mV opposite
+  decision.
+- **Slow DAC edge at the slow corner.** With 6 um switches the DAC level came
+  3.1 ns after the falling edge at ss, 1.08 V, 0 C, because the NMOS that passes
+  VREFN has only about 0.1 V of overdrive and slewed Cff. 40 um switches with
+  stronger NAND and NOR drivers bring it to 1.10 ns.
+
+## OTA and integrators
+
+- **Mirror ratios off by 40 to 60%.** The tail drew 57.7 uA instead of 40 and
+  the sinks 81.6 instead of 50, because the diode was one 3 um finger and the
+  copies used 12 to 15 um fingers, so the narrow-width effect skewed every ratio.
+  The output common mode was 39 mV off for the same reason. Every mirror is now
+  built from fingers of the diode's width.
+- **Differential margin of 52 degrees at int1, code 7.** The second pole sat
+  close to the crossover. A larger nulling resistor (2 to 3.2 kOhm) moves the
+  left-half-plane zero onto that pole.
+- **Operating point needs source stepping.** Newton fails for the whole front
+  end because chains of rsil with an open end make the matrix singular. Source
+  stepping converges every time and costs only time.
+
+## Loop and benches
+
+- **Trim search too slow.** A search that reset the circuit for each of the
+  eight codes took 140 CPU seconds, mostly in eight operating points with gmin
+  stepping. The code now counts up during one transient, one code every five
+  periods, with each integrator's input toggled in the middle of the segment, so
+  one operating point serves all eight codes.
