@@ -31,10 +31,10 @@ check: build pytest signoff
 
 # feedback pulses of each mode for the loop coefficient calculator
 pulses: build
-	$(SIGNOFF) sim signoff/ocadel.toml pulses --corner tt
+	$(SIGNOFF) sim benches/design.toml pulses --corner tt
 	$(PYTHON) -m ocadel.loop_cli measured \
-	    1=build/signoff/ocadel.sim.pulses/spec/pulses/tt/pulses_mode1.csv \
-	    0=build/signoff/ocadel.sim.pulses/spec/pulses/tt/pulses_mode0.csv
+	    1=build/signoff/ocadel-design.sim.pulses/spec/pulses/tt/pulses_mode1.csv \
+	    0=build/signoff/ocadel-design.sim.pulses/spec/pulses/tt/pulses_mode0.csv
 
 clean:
 	rm -rf build

@@ -12,8 +12,12 @@ open loop filter, two copies driven apart by one or two bits
 * supplies and references, shared by both copies
 VDDA vdda_src 0 {vdd}
 RDDA vdda_src vdda 1
+* board decoupling at the pins; without it the 1 Ohm supply node is so stiff that
+* ngspice stops with 'timestep too small' at an odd clock edge
+CDDA vdda 0 1n
 VDDD vddd_src 0 {vddd}
 RDDD vddd_src vddd 1
+CDDD vddd 0 1n
 VREFP vrefp_src 0 0.8
 RREFP vrefp_src vrefp 100
 CREFP vrefp 0 100p
@@ -24,8 +28,9 @@ VVCM vcm_src 0 0.6
 RVCM vcm_src vcm 100
 CVCM vcm 0 100p
 
-* clock, rising edges at n T
-VCLK clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n {period / 2 - 0.2n} {period})
+* clock, rising edges at n T; it starts high, so the flip-flop's slave holds its
+* starting state until the first falling edge
+.include clock_drive.spice
 RCLK clk_src clk 50
 
 * mode and trim pins
@@ -76,7 +81,7 @@ CBSB bs_b 0 100f
 
 .control
 set num_threads=1
-save v(x2p_a) v(x2n_a) v(x2p_b) v(x2n_b) v(s1p_a) v(s1n_a) v(s1p_b) v(s1n_b) v(s2p_a) v(s2n_a) v(s2p_b) v(s2n_b)
+save v(x1p_a) v(x1n_a) v(x1p_b) v(x1n_b) v(x2p_a) v(x2n_a) v(x2p_b) v(x2n_b) v(s1p_a) v(s1n_a) v(s1p_b) v(s1n_b) v(s2p_a) v(s2n_a) v(s2p_b) v(s2n_b)
 save v(xdac1a.p1c) v(xdac1a.n1c) v(xdac1b.p1c) v(xdac1b.n1c) v(xdac1a.p0c) v(xdac1a.n0c) v(xdac1b.p0c) v(xdac1b.n0c)
 save v(xcorea.xdac.xp1.r3) v(xcorea.xdac.xn1.r3) v(xcoreb.xdac.xp1.r3) v(xcoreb.xdac.xn1.r3)
 save v(xcorea.xdac.xp0.r3) v(xcorea.xdac.xn0.r3) v(xcoreb.xdac.xp0.r3) v(xcoreb.xdac.xn0.r3)
@@ -97,6 +102,9 @@ else
   let fast_r = (v(xcoreb.xdac.xp0.r3) - v(s2p_b)) - (v(xcoreb.xdac.xn0.r3) - v(s2n_b)) - (v(xcorea.xdac.xp0.r3) - v(s2p_a)) + (v(xcorea.xdac.xn0.r3) - v(s2n_a))
   let fast_c = (v(xcoreb.xdac.xp0.ref) - v(s2p_b)) - (v(xcoreb.xdac.xn0.ref) - v(s2n_b)) - (v(xcorea.xdac.xp0.ref) - v(s2p_a)) + (v(xcorea.xdac.xn0.ref) - v(s2n_a))
 end
-wrdata pulses.dat slow fast_r fast_c
+* and the states, copy b minus copy a
+let dx1 = v(x1n_b) - v(x1p_b) - v(x1n_a) + v(x1p_a)
+let dx2 = v(x2n_b) - v(x2p_b) - v(x2n_a) + v(x2p_a)
+wrdata pulses.dat slow fast_r fast_c dx1 dx2
 .endc
 .end

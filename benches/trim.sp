@@ -8,8 +8,12 @@ trim search on both integrators
 * supplies and references
 VDDA vdda_src 0 {vdd}
 RDDA vdda_src vdda 1
+* board decoupling at the pins; without it the 1 Ohm supply node is so stiff that
+* ngspice stops with 'timestep too small' at an odd clock edge
+CDDA vdda 0 1n
 VDDD vddd_src 0 {vddd}
 RDDD vddd_src vddd 1
+CDDD vddd 0 1n
 VREFP vrefp_src 0 0.8
 RREFP vrefp_src vrefp 100
 CREFP vrefp 0 100p
@@ -20,35 +24,28 @@ VVCM vcm_src 0 0.6
 RVCM vcm_src vcm 100
 CVCM vcm 0 100p
 
-* mode pin, and the trim code counting up one step a segment
+* mode pin, and the trim code counting up one step a segment after a first
+* segment that lets the bias and common-mode loops settle
 VMODE mode_src 0 {mode * vdd}
 RMODE mode_src mode 1k
-VT0 t0_src 0 pulse(0 {vdd} {span} 0.2n 0.2n {span - 0.2n} {2 * span})
+VT0 t0_src 0 pulse(0 {vdd} {2 * span} 0.2n 0.2n {span - 0.2n} {2 * span})
 RT0 t0_src t0 1k
-VT1 t1_src 0 pulse(0 {vdd} {2 * span} 0.2n 0.2n {2 * span - 0.2n} {4 * span})
+VT1 t1_src 0 pulse(0 {vdd} {3 * span} 0.2n 0.2n {2 * span - 0.2n} {4 * span})
 RT1 t1_src t1 1k
-VT2 t2_src 0 pulse(0 {vdd} {4 * span} 0.2n 0.2n {4 * span - 0.2n} {8 * span})
+VT2 t2_src 0 pulse(0 {vdd} {5 * span} 0.2n 0.2n {4 * span - 0.2n} {8 * span})
 RT2 t2_src t2 1k
 
-* one falling clock edge latches D high, then the core rests
-VCLK clk_src 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+* The DAC and both inputs change sign at every segment boundary, so nothing ramps
+* away whatever the coefficients are. A falling clock edge at each boundary takes
+* the new D, and the rising edge comes late in the segment, clear of the windows.
+* The clock starts high, so the flip-flop's slave holds its starting state.
 RCLK clk_src clk 50
-VD d_src 0 {vdd}
 RD d_src d 1k
-
-* First integrator: the input sits near +1 FS against the slow DAC at +1 and
-* toggles between 0.9 and 1.1 FS in the middle of every segment, so the output
-* ramp changes slope there and stays in range.
-VIN1P in1p_src 0 pulse(0.78 0.82 {span / 2} 0.2n 0.2n {span - 0.2n} {2 * span})
-VIN1N in1n_src 0 pulse(0.42 0.38 {span / 2} 0.2n 0.2n {span - 0.2n} {2 * span})
 RIN1P in1p_src in1p 100
 RIN1N in1n_src in1n 100
-
-* second integrator: the same against the fast DAC, 0.3 V differential +/- 10%
-VIN2P in2p_src 0 pulse(0.735 0.765 {span / 2} 0.2n 0.2n {span - 0.2n} {2 * span})
-VIN2N in2n_src 0 pulse(0.465 0.435 {span / 2} 0.2n 0.2n {span - 0.2n} {2 * span})
 RIN2P in2p_src in2p 100
 RIN2N in2n_src in2n 100
+.include trim_drive.spice
 
 XBIAS vdda 0 ib1 ib2 bias
 * trim decoder shared by the blocks
@@ -70,7 +67,7 @@ CBS bs 0 100f
 set num_threads=1
 save v(x1p) v(x1n) v(x2p) v(x2n)
 let tstep = period / 20
-let tstop = 40 * period
+let tstop = 45 * period
 tran $&tstep $&tstop 0 $&tstep
 wrdata trim.dat v(x1p)-v(x1n) v(x2p)-v(x2n)
 .endc

@@ -13,4 +13,8 @@ XFF D CK CKB B BB VDDA VSS retime_flop
 XDAC B BB FBP FBN MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS dac_fast
 
 XBS B BS VDDD VSS bitstream_buffer
+
+* local decoupling: the clock edges draw their charge from here, not through the supply wiring
+XCDA VDDA VSS cap_cmim w=51.6u l=51.6u ; 4 pF, 50 times the charge of one clock edge
+XCDD VDDD VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF for the bitstream buffer
 .ends core

@@ -4,7 +4,7 @@
 * mode select
 XIM MODE MODEB VDDA VSS dac_slow_inv
 
-* 40 kHz legs, 30.4 kOhm, matched to Rin
+* 40 kHz legs, 30.2 kOhm, Rin over a1 of 1.007 (make pulses at tt)
 * The switches are sized for supply rejection as well as resistance. The NMOS
 * resistance falls with VDDA and the PMOS one rises through its body, so at these widths
 * the two nearly cancel in the differential current. Fingers stay at 5 um, because for
@@ -12,18 +12,18 @@ XIM MODE MODEB VDDA VSS dac_slow_inv
 XCP1 B BB MODE NGP1 PGP1 VDDA VSS dac_slow_ctrl
 XSNP1 VREFN NGP1 EP1 VSS sg13_lv_nmos w=360u l=0.13u ng=72 ; 13 Ohm at ss, 1.08 V, 0 C
 XSPP1 VREFP PGP1 EP1 VDDA sg13_lv_pmos w=60u l=0.13u ng=12 ; 105 Ohm at ss, 1.08 V, 0 C, 0.34%
-XRP1A EP1 P1A VSS rsil w=0.5u l=561.7u
-XRP1B P1A P1B VSS rsil w=0.5u l=561.7u
-XRP1C P1B P1C VSS rsil w=0.5u l=561.7u
-XRP1D P1C OUTP VSS rsil w=0.5u l=561.7u
+XRP1A EP1 P1A VSS rsil w=0.5u l=557.8u
+XRP1B P1A P1B VSS rsil w=0.5u l=557.8u
+XRP1C P1B P1C VSS rsil w=0.5u l=557.8u
+XRP1D P1C OUTP VSS rsil w=0.5u l=557.8u
 
 XCN1 BB B MODE NGN1 PGN1 VDDA VSS dac_slow_ctrl
 XSNN1 VREFN NGN1 EN1 VSS sg13_lv_nmos w=360u l=0.13u ng=72 ; 13 Ohm at ss, 1.08 V, 0 C
 XSPN1 VREFP PGN1 EN1 VDDA sg13_lv_pmos w=60u l=0.13u ng=12 ; 105 Ohm at ss, 1.08 V, 0 C, 0.34%
-XRN1A EN1 N1A VSS rsil w=0.5u l=561.7u
-XRN1B N1A N1B VSS rsil w=0.5u l=561.7u
-XRN1C N1B N1C VSS rsil w=0.5u l=561.7u
-XRN1D N1C OUTN VSS rsil w=0.5u l=561.7u
+XRN1A EN1 N1A VSS rsil w=0.5u l=557.8u
+XRN1B N1A N1B VSS rsil w=0.5u l=557.8u
+XRN1C N1B N1C VSS rsil w=0.5u l=557.8u
+XRN1D N1C OUTN VSS rsil w=0.5u l=557.8u
 
 * 10 kHz legs, 128 kOhm
 XCP0 B BB MODEB NGP0 PGP0 VDDA VSS dac_slow_ctrl

@@ -92,6 +92,23 @@ class Simulation:
         return data[:, 0], data[:, 1::2]
 
 
+def clock_drive(sim, period, count, start_high=False):
+    """Write the clock as explicit PWL points: rising edges at n T, falling at n T + T/2.
+
+    A pulse source over hundreds of periods puts two breakpoints a rounding error
+    apart and ngspice stops with 'timestep too small', so every edge is listed.
+    """
+    edge = EDGE_NS * 1e-9
+    points = [(0.0, sim.vdd if start_high else 0.0)]
+    for n in range(count + 1):
+        if n > 0 or not start_high:
+            points += [(n * period, 0.0), (n * period + edge, sim.vdd)]
+        points += [(n * period + period / 2, sim.vdd), (n * period + period / 2 + edge, 0.0)]
+    points = [p for p in points if p[0] > 0 or p is points[0]]
+    text = " ".join(f"{t:.12e} {v:.4f}" for t, v in points)
+    (sim.folder / "clock_drive.spice").write_text(f"* clock\nVCLK clk_src 0 pwl({text})\n")
+
+
 def sample(time, wave, instants):
     """Return the waveform at the given instants, linearly interpolated."""
     if instants[0] < time[0] or instants[-1] > time[-1]:
@@ -105,25 +122,76 @@ def code_bits(code):
 
 # trim search
 
+TRIM_SEGMENT = 5
+TRIM_STEP_FS = 0.3
+
+
+def step_pwl(changes, edge):
+    """PWL points of a level that steps to each (time, value) with the given edge."""
+    points = [(0.0, changes[0][1])]
+    for (time, value), (_, previous) in zip(changes[1:], changes[:-1]):
+        points += [(time, previous), (time + edge, value)]
+    return " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
+
+
+def trim_drive(sim, period):
+    """Write the trim deck's D and input waveforms, which change sign every segment.
+
+    Segment 0 settles; code k runs in segment k + 1. The DAC level of segment
+    k is -1 for even k, and each input sits at that level times 0.7 in the
+    first half of the segment and 1.3 in the second.
+    """
+    span = TRIM_SEGMENT * period
+    count = measure.TRIM_CODES + 1
+    level = [1.0 if k % 2 else -1.0 for k in range(count)]
+    inputs, drive = [], [(0.0, 0.0)]
+    for k in range(count):
+        inputs += [(k * span, level[k] * (1 - TRIM_STEP_FS)), ((k + 0.5) * span, level[k] * (1 + TRIM_STEP_FS))]
+        if k + 1 < count:
+            # D takes the next segment's level at mid-segment, for the falling edge at the boundary
+            drive.append(((k + 0.5) * span, sim.vdd if level[k + 1] > 0 else 0.0))
+    edge = EDGE_NS * 1e-9
+
+    def scaled(offset, gain):
+        return step_pwl([(t, offset + gain * u) for t, u in inputs], edge)
+
+    clock = [(0.0, sim.vdd)]
+    for k in range(count + 1):
+        clock += [(k * span + edge, 0.0), ((k + 0.9) * span, sim.vdd)]
+    lines = ["* trim search drive",
+             f"VCLK clk_src 0 pwl({step_pwl(clock, edge)})",
+             f"VD d_src 0 pwl({step_pwl(drive, edge)})",
+             f"VIN1P in1p_src 0 pwl({scaled(0.6, 0.2)})",
+             f"VIN1N in1n_src 0 pwl({scaled(0.6, -0.2)})",
+             f"VIN2P in2p_src 0 pwl({scaled(0.6, 0.15)})",
+             f"VIN2N in2n_src 0 pwl({scaled(0.6, -0.15)})",
+             f".ic v(b)=0 v(bb)={sim.vdd}"]
+    (sim.folder / "trim_drive.spice").write_text("\n".join(lines) + "\n")
+
+
 def trim_search(sim, mode=1):
     """Measure each integrator's effective RC at every code and choose the code.
 
-    The trim deck steps the code once a segment of five periods and toggles
-    each integrator's input by 0.2 FS (int1) or 0.06 V (int2) in the middle of
-    the segment; the slope change there gives the effective RC.
+    The trim deck steps the code once a segment of five periods, after one
+    segment of settling. The DAC and
+    both inputs change sign at each segment boundary, and each input moves by
+    0.6 FS (int1) or 0.18 V (int2) in the middle of the segment; the change of
+    the output's slope there gives the effective RC.
     """
     period = MODES[mode].period_s
+    trim_drive(sim, period)
     sim.run("trim", f"trim_mode{mode}", {"mode": mode})
     time, waves = sim.table("trim.dat")
     nominal_first = FULL_SCALE_V * period / STATE1_V
     nominal_second = period * STATE1_V / STATE2_V
     first, second = [], []
     for code in range(measure.TRIM_CODES):
-        start = code * 5 * period
-        before = (start + 0.9 * period, start + 2.4 * period)
-        after = (start + 3.0 * period, start + 4.9 * period)
-        first.append(measure.step_rc(time, waves[:, 0], 0.08, before, after) / nominal_first)
-        second.append(measure.step_rc(time, waves[:, 1], 0.06, before, after) / nominal_second)
+        start = (code + 1) * TRIM_SEGMENT * period
+        # the windows open several settling time constants after the DAC edge and the step
+        before = (start + 1.4 * period, start + 2.4 * period)
+        after = (start + 3.3 * period, start + 4.4 * period)
+        first.append(measure.step_rc(time, waves[:, 0], 0.8 * TRIM_STEP_FS, before, after) / nominal_first)
+        second.append(measure.step_rc(time, waves[:, 1], 0.6 * TRIM_STEP_FS, before, after) / nominal_second)
     first, second = np.array(first), np.array(second)
     code, residual = measure.choose_trim(first, second)
     log(f"mode {mode} RC ratios, first integrator: {np.array2string(first, precision=4)}")
@@ -167,6 +235,9 @@ def drive_copies(sim, bits, other, period):
         f"VDA da_src 0 pwl({drive_pwl(bits, period, sim.vdd, 2e-9)})",
         f"VDB db_src 0 pwl({drive_pwl(other, period, sim.vdd, 2e-9)})",
         f".ic v(b_a)=0 v(bb_a)={sim.vdd} v(b_b)=0 v(bb_b)={sim.vdd}",
+        # the flip-flops' slave latches too, or B fights its own driver until released
+        *(f".ic v(xcore{copy}.xff.s1)={sim.vdd} v(xcore{copy}.xff.s2)=0 v(xcore{copy}.xff.s3)={sim.vdd}"
+          for copy in "ab"),
     ]) + "\n")
     return stimulus.name
 
@@ -175,10 +246,12 @@ def bench_impulse(sim):
     mode = int(sim.parameter("mode"))
     period = MODES[mode].period_s
     code, residual, _, _ = trim_search(sim, mode=1)
-    bits, ideal_inputs = measure.ideal_loop_bits(IMPULSE_CLOCKS)
+    # the copies start with empty integrators and the DAC at -1, so y starts at zero
+    bits, ideal_inputs = measure.ideal_loop_bits(IMPULSE_CLOCKS, x2_start=-0.875)
     swapped = bits.copy()
     swapped[[SWAP_AT, SWAP_AT + 1]] = swapped[[SWAP_AT + 1, SWAP_AT]]
     drive = drive_copies(sim, bits, swapped, period)
+    clock_drive(sim, period, IMPULSE_CLOCKS, start_high=True)
     sim.run("loop_filter", f"impulse_mode{mode}", {"mode": mode, "trim_code": code, "clocks": IMPULSE_CLOCKS},
             extra=drive)
     time, waves = sim.table("impulse.dat")
@@ -194,36 +267,59 @@ def bench_impulse(sim):
 # feedback pulses for the loop coefficient calculator
 
 FLIP_AT = 6
-PULSE_END = 1.95
+PULSE_END = 2.8
+LAG_TAUS = np.arange(0.01, 0.8, 0.005)
 
 
 def bench_pulses(sim):
-    """Write each path's pulse, from one flipped bit, for both modes."""
+    """Write each path's pulse, as the integrators see it, for both modes.
+
+    One bit of copy b is flipped. Each pulse is the DAC-side current or step of
+    its path, normalised to its level, and delayed by the settling of the
+    integrators that it passes: a first-order lag fitted to the states' own
+    response (int1 to the slow pulse, int2 to its three inputs).
+    """
     code, residual, _, _ = trim_search(sim, mode=1)
-    bits, _ = measure.ideal_loop_bits(IMPULSE_CLOCKS)
+    bits, _ = measure.ideal_loop_bits(IMPULSE_CLOCKS, x2_start=-0.875)
     flipped = bits.copy()
     flipped[FLIP_AT] = 1 - flipped[FLIP_AT]
     for mode in (1, 0):
         period = MODES[mode].period_s
         drive = drive_copies(sim, bits, flipped, period)
-        sim.run("loop_filter", f"pulses_mode{mode}", {"mode": mode, "trim_code": code, "clocks": FLIP_AT + 3},
+        clock_drive(sim, period, FLIP_AT + 4, start_high=True)
+        sim.run("loop_filter", f"pulses_mode{mode}", {"mode": mode, "trim_code": code, "clocks": FLIP_AT + 4},
                 extra=drive)
         time, waves = sim.table("pulses.dat")
         phase = time / period - FLIP_AT
-        grid = np.linspace(0.0, PULSE_END, 391)
-        rows = ["# pulses of each path after one flipped bit, from benches/loop_filter.sp",
-                f"# corner {sim.corner}, mode {mode}, trim code {code}",
-                "time_periods,slow,fast_r,fast_c"]
-        columns = []
+        grid = np.linspace(0.0, PULSE_END, 561)
+        step = grid[1] - grid[0]
+        shapes = {}
         for index, name in enumerate(("slow", "fast_r", "fast_c")):
             wave = np.interp(grid, phase, waves[:, index])
             plateau = np.mean(wave[(grid > 1.2) & (grid < 1.45)])
             if abs(plateau) < 1e-6:
                 raise BenchError(f"the {name} path shows no pulse")
-            columns.append(wave / plateau)
-            rise = grid[np.argmax(wave / plateau > 0.5)]
-            log(f"mode {mode} {name}: 50% at {rise:.3f} periods after the decision")
-        rows += [f"{t:.4f},{a:.6f},{b:.6f},{c:.6f}" for t, a, b, c in zip(grid, *columns)]
+            shapes[name] = wave / plateau
+        state1 = np.interp(grid, phase, waves[:, 3]) / STATE1_V
+        state2 = np.interp(grid, phase, waves[:, 4]) / STATE2_V
+        slow_charge = np.cumsum(shapes["slow"]) * step
+        tau1, gain1 = measure.fit_lag(step, [slow_charge], state1, LAG_TAUS)
+        fast_charge = np.cumsum(shapes["fast_r"]) * step
+        tau2, gain2 = measure.fit_lag(step, [fast_charge, shapes["fast_c"]], state2, LAG_TAUS,
+                                      fixed=np.cumsum(state1) * step)
+        log(f"mode {mode}: int1 lag {tau1:.3f} T (slow level {gain1[0]:+.3f}), int2 lag {tau2:.3f} T "
+            f"(fast levels {gain2[0]:+.3f}, {gain2[1]:+.3f})")
+        pulses = {"slow": measure.first_order_lag(measure.first_order_lag(shapes["slow"], step, tau1), step, tau2),
+                  "fast_r": measure.first_order_lag(shapes["fast_r"], step, tau2),
+                  "fast_c": measure.first_order_lag(shapes["fast_c"], step, tau2)}
+        for name, pulse in pulses.items():
+            log(f"mode {mode} {name}: 50% at {grid[np.argmax(pulse > 0.5)]:.3f} periods, "
+                f"{pulse[-1]:.4f} left at {PULSE_END} periods")
+        rows = ["# pulses of each path after one flipped bit, from benches/loop_filter.sp",
+                f"# corner {sim.corner}, mode {mode}, trim code {code}, lags {tau1:.3f} and {tau2:.3f} T",
+                "time_periods,slow,fast_r,fast_c"]
+        rows += [f"{t:.4f},{a:.6f},{b:.6f},{c:.6f}"
+                 for t, a, b, c in zip(grid, pulses["slow"], pulses["fast_r"], pulses["fast_c"])]
         (sim.folder / f"pulses_mode{mode}.csv").write_text("\n".join(rows) + "\n")
     print(f"trim_code = {code}")
 
@@ -250,6 +346,7 @@ def bench_dc(sim):
     period = MODES[mode].period_s
     code, residual, _, _ = trim_search(sim, mode=1)
     count = DC_SETTLE + measure.DC_WINDOW
+    clock_drive(sim, period, count)
     sim.run("dc", f"dc_vin{vin:+.2f}", {"mode": mode, "vin": vin, "trim_code": code, "clocks": count})
     time, waves = sim.table("dc.dat")
     bs, vddd, x1p, x1n, x2p, x2n, vcm = (waves[:, i] for i in range(7))
@@ -285,6 +382,7 @@ def bench_sine(sim):
     code, residual, _, _ = trim_search(sim, mode=1)
     count = SINE_SETTLE + SINE_FILL + SINE_PERIOD
     frequency = MODES[mode].bandwidth_hz
+    clock_drive(sim, period, count)
     sim.run("sine", f"sine_mode{mode}", {"mode": mode, "trim_code": code, "clocks": count,
                                          "frequency": frequency, "amplitude": SINE_AMPLITUDE})
     time, waves = sim.table("sine.dat")

@@ -7,7 +7,9 @@ chains that start at each integrator's input. Each chain keeps its ideal input
 gain, then one coefficient at each later integrator input cancels the constant
 error that the delayed pulses leave there, and a direct path to the quantizer
 corrects the first sample. The integrals run over each pulse's whole support,
-so pulses may be late, slow and longer than one period.
+so pulses may be late, slow and longer than one period. A pulse that lasts past
+two periods leaves the samples between 2 and its end matched only as far as its
+tail allows; the time-domain check shows how far.
 """
 from dataclasses import dataclass
 from math import factorial, prod
@@ -43,9 +45,6 @@ def _check_pulses(pulses, order):
         if pulse.start >= 1.0:
             raise ValueError(f"pulse {index} starts {pulse.start:.3f} periods late; "
                              "the delay must be under one period")
-        if pulse.end > 2.0:
-            raise ValueError(f"pulse {index} lasts until {pulse.end:.3f} periods; "
-                             "it must end by two periods, or sample 2 is left uncorrected")
 
 
 @dataclass(frozen=True)

@@ -66,8 +66,10 @@ def doublet_impulse(baseline, swapped, bits, swap_at, scale_v, ideal_baseline=No
     if step == 0:
         raise MeasurementError("the swapped bits are equal, so there is no doublet")
     if ideal_baseline is not None:
+        # the baseline is the two-sample mean, so the loop's own alternation is not drift
         ideal_baseline = _finite("ideal baseline", ideal_baseline, baseline.size)
-        drift = np.max(np.abs(baseline - ideal_baseline[:baseline.size] * scale_v)) / scale_v
+        offset = baseline / scale_v - ideal_baseline[:baseline.size]
+        drift = np.max(np.abs(np.convolve(offset, [0.5, 0.5], mode="valid")))
         if drift > DRIFT_LIMIT_UNITS:
             raise MeasurementError(f"the baseline drifts {drift:.2f} units from the ideal loop")
     difference = (swapped - baseline) / scale_v
@@ -85,15 +87,17 @@ def impulse_error_pct(measured, ideal=None):
 
 
 def ideal_loop_bits(count, coefficients=(1.0, 2.0, 0.875), delay=0.5, dc_input=0.0,
-                    tone=None, substeps=16):
+                    tone=None, substeps=16, x2_start=0.0):
     """Return the bits and quantizer inputs (units) of the ideal loop with NRZ pulses after `delay`.
 
     The input is dc_input plus tone = (amplitude, cycles per clock, phase).
+    x2_start sets the second integrator's first state, for example -a3 for a
+    circuit whose quantizer input starts at zero with the DAC at -1.
     Each half period is cut into substeps with the input held at its midpoint
     value, which is exact for a DC input.
     """
     a1, a2, a3 = coefficients
-    x1 = x2 = 0.0
+    x1, x2 = 0.0, x2_start
     previous = -1.0
     bits, inputs = [], []
 
@@ -278,3 +282,41 @@ def slope_rc(time, output, step_v, window):
     if abs(slope * (window[1] - window[0])) < 1e-4 or step_v == 0:
         raise MeasurementError("no ramp at the integrator output")
     return abs(step_v / slope)
+
+
+# integrator settling
+
+def first_order_lag(values, step, tau):
+    """Return samples of a first-order lag of time constant tau driven by `values`."""
+    values = _finite("lag input", values, 2)
+    if tau <= 0 or step <= 0:
+        raise MeasurementError("lag time constant and step must be positive")
+    weight = 1.0 - np.exp(-step / tau)
+    output = np.empty_like(values)
+    state = values[0]
+    for index, value in enumerate(values):
+        state += weight * (value - state)
+        output[index] = state
+    return output
+
+
+def fit_lag(step, drives, response, taus, fixed=None):
+    """Return (tau, gains) so that response is near sum(gain * lag(drive)) + lag(fixed).
+
+    The gains are fitted by least squares at each tau of the grid, and the tau
+    with the smallest residual is kept. An integrator with finite bandwidth acts
+    on its input current as an ideal integrator followed by such a lag.
+    """
+    response = _finite("lag response", response, 3)
+    drives = [_finite("lag drive", drive, response.size) for drive in drives]
+    if not drives:
+        raise MeasurementError("no drive to fit")
+    best = None
+    for tau in taus:
+        columns = np.column_stack([first_order_lag(d, step, tau) for d in drives])
+        target = response - (first_order_lag(fixed, step, tau) if fixed is not None else 0.0)
+        gains, *_ = np.linalg.lstsq(columns, target, rcond=None)
+        residual = float(np.sum((columns @ gains - target) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(tau), gains)
+    return best[1], best[2]

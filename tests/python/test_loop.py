@@ -129,9 +129,13 @@ def test_wrong_pulse_count_fails(loop):
         loop.coefficients([Pulse.rectangle(0.5)] * 2)
 
 
-def test_pulse_past_two_periods_fails(loop):
-    with pytest.raises(ValueError, match="two periods"):
-        loop.coefficients([Pulse.rectangle(0.5, width=1.7)] * 3)
+def test_pulse_past_two_periods_matches_first_and_settled_samples(loop):
+    pulses = [Pulse.rectangle(0.5, width=1.7)] * 3
+    response = impulse_response(loop.gains, loop.coefficients(pulses), pulses, 12)
+    error = np.abs(response - TARGET)
+    # sample 1 and every sample after the pulses end are exact, sample 2 is not
+    assert error[0] < 1e-6 and np.max(error[2:]) < 1e-6
+    assert error[1] > 0.01
 
 
 def write_pulses(path, delay):

@@ -58,6 +58,15 @@ def test_doublet_fails_on_drifting_baseline():
     measure.doublet_impulse(base + drift / 2, swapped + drift / 2, bits, 10, 0.075, ideal_baseline=base / 0.075)
 
 
+def test_doublet_baseline_alternation_is_not_drift():
+    bits, _ = measure.ideal_loop_bits(40)
+    ideal = np.arange(2, 42, dtype=float)
+    base, swapped = loop_copies(ideal, bits, 10)
+    wobble = 0.8 * 0.075 * (-1.0) ** np.arange(base.size)
+    samples = measure.doublet_impulse(base + wobble, swapped + wobble, bits, 10, 0.075, ideal_baseline=base / 0.075)
+    assert np.allclose(samples, np.arange(2, 10))
+
+
 def test_doublet_rejects_equal_bits_and_garbled_input():
     bits = np.array([1, 1, 0, 1] * 10)
     base = np.zeros(40)
@@ -200,3 +209,36 @@ def test_step_rc_cancels_a_constant_ramp():
         measure.step_rc(time, 0.6 + 0.02 / rc * time, 0.05, (0.2e-6, 0.9e-6), (1.1e-6, 1.9e-6))
     with pytest.raises(MeasurementError, match="too few"):
         measure.step_rc(time, output, 0.05, (0.2e-6, 0.201e-6), (1.1e-6, 1.9e-6))
+
+
+def test_first_order_lag_known_answer():
+    step = 0.01
+    out = measure.first_order_lag(np.ones(301), step, 0.5)
+    assert out[-1] == pytest.approx(1.0 - 0.0, abs=0.01)
+    assert out[50] == pytest.approx(1.0, abs=1e-12)
+    ramp = np.concatenate((np.zeros(10), np.ones(291)))
+    out = measure.first_order_lag(ramp, step, 0.5)
+    assert out[10 + 50] == pytest.approx(1 - np.exp(-51 * step / 0.5), rel=1e-9)
+    with pytest.raises(MeasurementError):
+        measure.first_order_lag(ramp, step, 0.0)
+
+
+def test_fit_lag_recovers_time_constant_and_gains():
+    step = 0.005
+    time = np.arange(0, 3, step)
+    pulse = ((time > 0.5) & (time < 1.5)).astype(float)
+    ramp = np.cumsum(pulse) * step
+    response = -2.0 * measure.first_order_lag(ramp, step, 0.25) + 0.9 * measure.first_order_lag(pulse, step, 0.25)
+    tau, gains = measure.fit_lag(step, [ramp, pulse], response, np.arange(0.05, 0.6, 0.01))
+    assert tau == pytest.approx(0.25, abs=0.006)
+    assert gains == pytest.approx([-2.0, 0.9], abs=0.02)
+    # a twice longer lag is told apart
+    response = measure.first_order_lag(ramp, step, 0.5)
+    assert measure.fit_lag(step, [ramp], response, np.arange(0.05, 0.6, 0.01))[0] == pytest.approx(0.5, abs=0.006)
+
+
+def test_fit_lag_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        measure.fit_lag(0.01, [np.array([0.0, np.nan, 1.0])], np.zeros(3), [0.1])
+    with pytest.raises(MeasurementError):
+        measure.fit_lag(0.01, [], np.zeros(3), [0.1])

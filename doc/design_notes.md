@@ -63,3 +63,28 @@ Figures are from the schematic at the corner named, from the bench named.
   stepping. The code now counts up during one transient, one code every five
   periods, with each integrator's input toggled in the middle of the segment, so
   one operating point serves all eight codes.
+- **Static devices cost as much as switching ones.** Every transistor is
+  evaluated at every iteration, and the three trim decoders alone took 30% of a
+  closed-loop clock (41 s against 29 s for 20 clocks at tt). One decoder in the
+  top now drives the three banks, because the lines are static.
+- **Trim search railed after a coefficient change.** With the DAC held at +1,
+  the second integrator's input only balanced the fast DAC for the coefficients
+  of the day, and a larger a2 ramped it into the rail. The DAC and both inputs now
+  change sign at every segment boundary, so nothing ramps away, and each input
+  step is 0.6 FS so that the second integrator's settling after the Cff kick
+  biases its slope by under 0.3%.
+- **Flip-flop state lost at time zero.** A bench clock that starts low opens the
+  flip-flop's slave, which then shows the master's arbitrary operating point
+  instead of the .ic state. Benches that set B now start with the clock high.
+- **'Timestep too small' at a clock edge after 86 to 209 clocks.** A pulse
+  source over hundreds of periods puts two breakpoints a rounding error apart at
+  some edge (the step fell to 2e-21 s at t = 195 T with nothing moving in the
+  circuit). The clock of every long bench is now written out as explicit PWL
+  points. A decoupling capacitor in the core and other tolerances did not help.
+- **Fast path short by 0.7 units at sample 1.** The coefficients from the DAC-side
+  pulses left impulse sample 1 at 1.3 instead of 2 (9.5% at tt). The integrators
+  settle with a time constant of 0.16 T and 0.24 T in the 40 kHz mode, because the
+  OTA crosses over at 14.5 MHz with a feedback factor of about 0.4, so the
+  resistive paths arrive late and the Cff step is not complete at the sample. The
+  pulses bench now fits a first-order lag to each integrator's own response and
+  gives the calculator the DAC pulses delayed by it.
