@@ -1,5 +1,6 @@
 closed loop at a DC input
-.param mode=1 trim_code=4 clocks=320 vin=0.5
+.param mode=1 trim_code=4 clocks=320 vin=0.5 stepdiv=50
+.csparam stepdiv={stepdiv}
 .csparam clocks={clocks}
 .csparam period={mode > 0.5 ? 97.65625n : 390.625n}
 .param period={mode > 0.5 ? 97.65625n : 390.625n}
@@ -60,7 +61,7 @@ CBS bs 0 100f
 set num_threads=1
 save v(bs) v(vddd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(vdda) v(vrefp) v(vrefn)
 save i(vdda) i(vrefp) i(vrefn) i(vvcm)
-let tstep = period / 50
+let tstep = period / stepdiv
 let tstop = clocks * period
 tran $&tstep $&tstop 0 $&tstep
 wrdata dc.dat v(bs) v(vddd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)

@@ -1,5 +1,6 @@
 open loop filter, two copies driven apart by one or two bits
-.param mode=1 trim_code=4 clocks=17
+.param mode=1 trim_code=4 clocks=17 stepdiv=50
+.csparam stepdiv={stepdiv}
 .csparam mode={mode}
 .csparam clocks={clocks}
 .csparam period={mode > 0.5 ? 97.65625n : 390.625n}
@@ -87,7 +88,7 @@ save v(xcorea.xdac.xp1.r3) v(xcorea.xdac.xn1.r3) v(xcoreb.xdac.xp1.r3) v(xcoreb.
 save v(xcorea.xdac.xp0.r3) v(xcorea.xdac.xn0.r3) v(xcoreb.xdac.xp0.r3) v(xcoreb.xdac.xn0.r3)
 save v(xcorea.xdac.xp1.ref) v(xcorea.xdac.xn1.ref) v(xcoreb.xdac.xp1.ref) v(xcoreb.xdac.xn1.ref)
 save v(xcorea.xdac.xp0.ref) v(xcorea.xdac.xn0.ref) v(xcoreb.xdac.xp0.ref) v(xcoreb.xdac.xn0.ref)
-let tstep = period / 50
+let tstep = period / stepdiv
 let tstop = clocks * period
 tran $&tstep $&tstop 0 $&tstep
 wrdata impulse.dat v(x2n_a)-v(x2p_a) v(x2n_b)-v(x2p_b)

@@ -1,5 +1,6 @@
 closed loop with a tone at the band edge
-.param mode=1 trim_code=4 clocks=416 frequency=40k amplitude=0.5
+.param mode=1 trim_code=4 clocks=416 frequency=40k amplitude=0.5 stepdiv=50
+.csparam stepdiv={stepdiv}
 .csparam clocks={clocks}
 .csparam period={mode > 0.5 ? 97.65625n : 390.625n}
 .param period={mode > 0.5 ? 97.65625n : 390.625n}
@@ -60,7 +61,7 @@ CBS bs 0 100f
 .control
 set num_threads=1
 save v(bs) v(vddd)
-let tstep = period / 50
+let tstep = period / stepdiv
 let tstop = clocks * period
 tran $&tstep $&tstop 0 $&tstep
 wrdata sine.dat v(bs) v(vddd)

@@ -1,5 +1,6 @@
 trim search on both integrators
-.param mode=1 segment=5
+.param mode=1 segment=5 stepdiv=50
+.csparam stepdiv={stepdiv}
 .csparam period={mode > 0.5 ? 97.65625n : 390.625n}
 .param period={mode > 0.5 ? 97.65625n : 390.625n}
 .param span={segment * period}
@@ -66,7 +67,7 @@ CBS bs 0 100f
 .control
 set num_threads=1
 save v(x1p) v(x1n) v(x2p) v(x2n)
-let tstep = period / 20
+let tstep = period / (stepdiv / 2.5)
 let tstop = 45 * period
 tran $&tstep $&tstop 0 $&tstep
 wrdata trim.dat v(x1p)-v(x1n) v(x2p)-v(x2n)

@@ -68,18 +68,35 @@ class Simulation:
         path.write_text("\n".join(text + body) + "\n")
         return path
 
-    def run(self, bench, tag, params, extra=""):
-        deck = self.deck(bench, tag, params, extra)
-        log(f"running {deck.name} at {self.corner}")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=dict(self.environ),
-                                capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        (self.folder / f"{tag}.log").write_text(output)
-        failure = ERROR_PATTERNS.search(output)
-        if result.returncode != 0 or failure:
+    def run(self, bench, tag, params, extra="", retries=2):
+        """Run a deck; after 'timestep too small', run it again with a finer step limit.
+
+        ngspice occasionally stops at one point of a long switching transient
+        with the step at the limit of double precision. The same circuit on a
+        slightly different time grid passes, so the deck is run again with the
+        step limit at T/51, then T/53. Each retry is logged.
+        """
+        params = dict(params)
+        for attempt in range(retries + 1):
+            deck = self.deck(bench, tag, params, extra)
+            log(f"running {deck.name} at {self.corner}" + (f", step limit T/{params['stepdiv']}" if attempt else ""))
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=dict(self.environ),
+                                    capture_output=True, text=True)
+            output = result.stdout + result.stderr
+            (self.folder / f"{tag}.log").write_text(output)
+            failure = ERROR_PATTERNS.search(output)
+            if result.returncode == 0 and not failure:
+                return output
+            stuck = re.search(r"Timestep too small; time = (\S+)", output)
+            if stuck and attempt < retries:
+                log(f"ngspice stopped with 'timestep too small' at {float(stuck.group(1).rstrip(',')):.4g} s; retrying")
+                params["stepdiv"] = 51 + 2 * attempt
+                continue
             detail = failure.group(0) if failure else f"exit code {result.returncode}"
+            if stuck:
+                detail = f"timestep too small at {stuck.group(1).rstrip(',')} s"
             raise BenchError(f"ngspice failed on {deck.name} ({detail}); see {tag}.log")
-        return output
+        raise BenchError(f"ngspice failed on {tag}")
 
     def table(self, name):
         """Read a wrdata file: time then value pairs; returns time and the value columns."""
