@@ -1,6 +1,7 @@
 open loop filter, two copies driven apart by one or two bits
-.param mode=1 trim_code=4 clocks=17 stepdiv=50
+.param mode=1 trim_code=4 clocks=17 stepdiv=50 settle=0
 .csparam stepdiv={stepdiv}
+.csparam settle={settle}
 .csparam mode={mode}
 .csparam clocks={clocks}
 .csparam period={mode > 0.5 ? 97.65625n : 390.625n}
@@ -73,15 +74,31 @@ XINT2B x1n_b x1p_b s2p_b s2n_b x2p_b x2n_b vcm ib2_b mode th1 th2 th3 th4 th5 th
 XCOREB x2n_b x2p_b clk q_b d_b b_b bb_b s2p_b s2n_b bs_b mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vrefp vrefn vdda vddd 0 core
 CBSB bs_b 0 100f
 
-* both copies start with empty integrators
-.ic v(x1p_a)=0.6 v(x1n_a)=0.6 v(x2p_a)=0.6 v(x2n_a)=0.6 v(s1p_a)=0.6 v(s1n_a)=0.6 v(s2p_a)=0.6 v(s2n_a)=0.6
-.ic v(x1p_b)=0.6 v(x1n_b)=0.6 v(x2p_b)=0.6 v(x2n_b)=0.6 v(s1p_b)=0.6 v(s1n_b)=0.6 v(s2p_b)=0.6 v(s2n_b)=0.6
+* Both copies start with empty integrators at their own operating point. A first
+* run ties each output to its summing node through a bench inductor and finds that
+* point; the transient then starts from it, with the flip-flops at B = 0.
+.if (settle > 0.5)
+LS1PA x1p_a s1p_a 5e11
+LS1NA x1n_a s1n_a 5e11
+LS2PA x2p_a s2p_a 5e11
+LS2NA x2n_a s2n_a 5e11
+LS1PB x1p_b s1p_b 5e11
+LS1NB x1n_b s1n_b 5e11
+LS2PB x2p_b s2p_b 5e11
+LS2NB x2n_b s2n_b 5e11
+.endif
+.include loop_filter_start.spice
 
 .include circuits/int1.spice
 .include circuits/int2.spice
 
 .control
 set num_threads=1
+if settle > 0.5
+  op
+  wrdata loop_filter_start.dat v(x1p_a) v(x1n_a) v(x2p_a) v(x2n_a) v(s1p_a) v(s1n_a) v(s2p_a) v(s2n_a) v(x1p_b) v(x1n_b) v(x2p_b) v(x2n_b) v(s1p_b) v(s1n_b) v(s2p_b) v(s2n_b)
+  quit
+end
 save v(x1p_a) v(x1n_a) v(x1p_b) v(x1n_b) v(x2p_a) v(x2n_a) v(x2p_b) v(x2n_b) v(s1p_a) v(s1n_a) v(s1p_b) v(s1n_b) v(s2p_a) v(s2n_a) v(s2p_b) v(s2n_b)
 save v(xdac1a.p1c) v(xdac1a.n1c) v(xdac1b.p1c) v(xdac1b.n1c) v(xdac1a.p0c) v(xdac1a.n0c) v(xdac1b.p0c) v(xdac1b.n0c)
 save v(xcorea.xdac.xp1.r3) v(xcorea.xdac.xn1.r3) v(xcoreb.xdac.xp1.r3) v(xcoreb.xdac.xn1.r3)

@@ -1,25 +1,25 @@
 * fast dac
-.subckt dac_fast B BB FBP FBN MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS cff1=1.18p cff0=1.016p
-* Rfast and Cff of each mode are the calculator's, from `make pulses` at tt: a2 2.450 and
-* a3 1.573 in the 40 kHz mode, a2 2.150 and a3 1.355 in the 10 kHz mode. The pulses
-* include the integrators' settling (lags of 0.16 T and 0.24 T in the 40 kHz mode), and
+.subckt dac_fast B BB FBP FBN MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS cff1=1.263p cff0=0.996p
+* Rfast and Cff of each mode are the calculator's, from `make pulses` at tt: a2 2.482 and
+* a3 1.684 in the 40 kHz mode, a2 2.147 and a3 1.328 in the 10 kHz mode. The pulses
+* include the integrators' settling (lags of 0.16 T and 0.27 T in the 40 kHz mode), and
 * the 10 kHz Rfast is 0.16 T late on its own. Rfast scales with each mode's Rint2.
 
 * mode select
 XMPM MODEB MODE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u
 XMNM MODEB MODE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* 40 kHz legs, 49.3 k and cff1 a side
+* 40 kHz legs, 48.7 k and cff1 a side
 XP1 BB MODE MODEB FBP TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS dac_fast_leg
-+ seg=915.0u cnom={cff1}
++ seg=903.1u cnom={cff1}
 XN1 B MODE MODEB FBN TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS dac_fast_leg
-+ seg=915.0u cnom={cff1}
++ seg=903.1u cnom={cff1}
 
-* 10 kHz legs, 240.3 k and cff0 a side
+* 10 kHz legs, 240.6 k and cff0 a side
 XP0 BB MODEB MODE FBP TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS dac_fast_leg
-+ seg=4460.4u cnom={cff0}
++ seg=4466u cnom={cff0}
 XN0 B MODEB MODE FBN TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS dac_fast_leg
-+ seg=4460.4u cnom={cff0}
++ seg=4466u cnom={cff0}
 .ends dac_fast
 
 * One leg drives its Rfast and Cff bank from the reference end. DRIVEB high takes

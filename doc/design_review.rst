@@ -48,9 +48,10 @@ so and stands in ``signoff/pending``.
      - The open-loop impulse bench had no defined start, and its states left
        their range before the doublet.
      - medium
-     - Two copies of the loop filter start from VCM and are driven by the ideal
-       loop's zero-input bits; the second has two bits swapped. A baseline that
-       drifts by more than half a unit fails the run.
+     - Two copies of the loop filter start from their own operating point and
+       are driven by the ideal loop's zero-input bits; the second has two bits
+       swapped. A baseline that drifts from the ideal one by more than half a
+       unit, apart from its first offset, fails the run.
      - ``impulse`` bench; ``test_doublet_fails_on_drifting_baseline``.
    * - 6
      - The sign-off run would not fit CI's time.

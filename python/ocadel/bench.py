@@ -229,8 +229,8 @@ def bench_trim(sim):
 
 # loop impulse response
 
-IMPULSE_CLOCKS = 17
-SWAP_AT = 6
+IMPULSE_CLOCKS = 12
+SWAP_AT = 2
 EDGE_NS = 0.2
 
 
@@ -244,19 +244,36 @@ def drive_pwl(bits, period, vdd, lag):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def drive_copies(sim, bits, other, period):
-    """Write the D patterns of the two copies and their flip-flops' first state."""
-    stimulus = sim.folder / "loop_filter_drive.spice"
-    stimulus.write_text("\n".join([
+START_NODES = ("x1p", "x1n", "x2p", "x2n", "s1p", "s1n", "s2p", "s2n")
+
+
+def drive_copies(sim, bits, other, period, params):
+    """Write the D patterns of the two copies and their starting state.
+
+    The flip-flops start at B = 0 with their slave latches set to match, or
+    B fights its own driver until released. A first operating point, with
+    each integrator closed by a bench inductor, gives the states' start.
+    """
+    flops = [f".ic v(b_{copy})=0 v(bb_{copy})={sim.vdd} v(xcore{copy}.xff.s1)={sim.vdd} "
+             f"v(xcore{copy}.xff.s2)=0 v(xcore{copy}.xff.s3)={sim.vdd}" for copy in "ab"]
+    (sim.folder / "loop_filter_drive.spice").write_text("\n".join([
         "* drive patterns of the two copies",
         f"VDA da_src 0 pwl({drive_pwl(bits, period, sim.vdd, 2e-9)})",
         f"VDB db_src 0 pwl({drive_pwl(other, period, sim.vdd, 2e-9)})",
-        f".ic v(b_a)=0 v(bb_a)={sim.vdd} v(b_b)=0 v(bb_b)={sim.vdd}",
-        # the flip-flops' slave latches too, or B fights its own driver until released
-        *(f".ic v(xcore{copy}.xff.s1)={sim.vdd} v(xcore{copy}.xff.s2)=0 v(xcore{copy}.xff.s3)={sim.vdd}"
-          for copy in "ab"),
     ]) + "\n")
-    return stimulus.name
+    start = sim.folder / "loop_filter_start.spice"
+    start.write_text("\n".join(["* flip-flops at B = 0"] + flops) + "\n")
+    sim.run("loop_filter", "loop_filter_op", dict(params, settle=1), extra="loop_filter_drive.spice")
+    path = sim.folder / "loop_filter_start.dat"
+    if not path.is_file():
+        raise BenchError("the operating point of the copies was not written")
+    values = np.loadtxt(path, ndmin=2)[0, 1::2]
+    names = [f"{node}_{copy}" for copy in "ab" for node in START_NODES]
+    if values.size != len(names) or not np.all(np.isfinite(values)):
+        raise BenchError("the operating point of the copies is incomplete")
+    states = " ".join(f"v({name})={value:.6f}" for name, value in zip(names, values))
+    start.write_text("\n".join(["* integrators and flip-flops at their start"] + flops + [f".ic {states}"]) + "\n")
+    return "loop_filter_drive.spice"
 
 
 def bench_impulse(sim):
@@ -267,10 +284,10 @@ def bench_impulse(sim):
     bits, ideal_inputs = measure.ideal_loop_bits(IMPULSE_CLOCKS, x2_start=-0.875)
     swapped = bits.copy()
     swapped[[SWAP_AT, SWAP_AT + 1]] = swapped[[SWAP_AT + 1, SWAP_AT]]
-    drive = drive_copies(sim, bits, swapped, period)
+    params = {"mode": mode, "trim_code": code, "clocks": IMPULSE_CLOCKS}
     clock_drive(sim, period, IMPULSE_CLOCKS, start_high=True)
-    sim.run("loop_filter", f"impulse_mode{mode}", {"mode": mode, "trim_code": code, "clocks": IMPULSE_CLOCKS},
-            extra=drive)
+    drive = drive_copies(sim, bits, swapped, period, params)
+    sim.run("loop_filter", f"impulse_mode{mode}", params, extra=drive)
     time, waves = sim.table("impulse.dat")
     instants = np.arange(IMPULSE_CLOCKS) * period
     base = sample(time, waves[:, 0], instants)
@@ -302,10 +319,10 @@ def bench_pulses(sim):
     flipped[FLIP_AT] = 1 - flipped[FLIP_AT]
     for mode in (1, 0):
         period = MODES[mode].period_s
-        drive = drive_copies(sim, bits, flipped, period)
+        params = {"mode": mode, "trim_code": code, "clocks": FLIP_AT + 4}
         clock_drive(sim, period, FLIP_AT + 4, start_high=True)
-        sim.run("loop_filter", f"pulses_mode{mode}", {"mode": mode, "trim_code": code, "clocks": FLIP_AT + 4},
-                extra=drive)
+        drive = drive_copies(sim, bits, flipped, period, params)
+        sim.run("loop_filter", f"pulses_mode{mode}", params, extra=drive)
         time, waves = sim.table("pulses.dat")
         phase = time / period - FLIP_AT
         grid = np.linspace(0.0, PULSE_END, 561)

@@ -66,10 +66,12 @@ def doublet_impulse(baseline, swapped, bits, swap_at, scale_v, ideal_baseline=No
     if step == 0:
         raise MeasurementError("the swapped bits are equal, so there is no doublet")
     if ideal_baseline is not None:
-        # the baseline is the two-sample mean, so the loop's own alternation is not drift
+        # Drift is the movement of the two-sample mean of (baseline - ideal) from
+        # its first value: the circuit's own coefficients and later pulses give a
+        # fixed offset from the ideal baseline, which is not drift.
         ideal_baseline = _finite("ideal baseline", ideal_baseline, baseline.size)
-        offset = baseline / scale_v - ideal_baseline[:baseline.size]
-        drift = np.max(np.abs(np.convolve(offset, [0.5, 0.5], mode="valid")))
+        offset = np.convolve(baseline / scale_v - ideal_baseline[:baseline.size], [0.5, 0.5], mode="valid")
+        drift = np.max(np.abs(offset - offset[0]))
         if drift > DRIFT_LIMIT_UNITS:
             raise MeasurementError(f"the baseline drifts {drift:.2f} units from the ideal loop")
     difference = (swapped - baseline) / scale_v

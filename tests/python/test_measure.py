@@ -48,23 +48,32 @@ def test_doublet_sees_a_gain_error_at_late_samples():
     assert error == pytest.approx(100 * 0.05 * 9 / 9)
 
 
+def copies_around(baseline_units, bits, swap_at, scale=0.075):
+    """A measured baseline and its swapped copy, with the doublet of the ideal loop."""
+    base, swapped = loop_copies(np.arange(2, 42, dtype=float), bits, swap_at, scale)
+    measured = baseline_units * scale
+    return measured, measured + (swapped - base)
+
+
 def test_doublet_fails_on_drifting_baseline():
     bits, inputs = measure.ideal_loop_bits(40)
-    ideal = np.arange(2, 42, dtype=float)
-    base, swapped = loop_copies(ideal, bits, 10)
-    drift = np.linspace(0, 0.6 * 0.075, base.size)
+    ramp = np.linspace(0, 0.7, inputs.size)
+    base, swapped = copies_around(inputs + ramp, bits, 10)
     with pytest.raises(MeasurementError, match="drifts"):
-        measure.doublet_impulse(base + drift, swapped + drift, bits, 10, 0.075, ideal_baseline=base / 0.075)
-    measure.doublet_impulse(base + drift / 2, swapped + drift / 2, bits, 10, 0.075, ideal_baseline=base / 0.075)
-
-
-def test_doublet_baseline_alternation_is_not_drift():
-    bits, _ = measure.ideal_loop_bits(40)
-    ideal = np.arange(2, 42, dtype=float)
-    base, swapped = loop_copies(ideal, bits, 10)
-    wobble = 0.8 * 0.075 * (-1.0) ** np.arange(base.size)
-    samples = measure.doublet_impulse(base + wobble, swapped + wobble, bits, 10, 0.075, ideal_baseline=base / 0.075)
+        measure.doublet_impulse(base, swapped, bits, 10, 0.075, ideal_baseline=inputs)
+    base, swapped = copies_around(inputs + ramp * 0.4, bits, 10)
+    samples = measure.doublet_impulse(base, swapped, bits, 10, 0.075, ideal_baseline=inputs)
     assert np.allclose(samples, np.arange(2, 10))
+
+
+def test_doublet_accepts_an_offset_within_range():
+    bits, inputs = measure.ideal_loop_bits(40)
+    base, swapped = copies_around(inputs - 0.4, bits, 10)
+    samples = measure.doublet_impulse(base, swapped, bits, 10, 0.075, ideal_baseline=inputs)
+    assert np.allclose(samples, np.arange(2, 10))
+    base, swapped = copies_around(inputs - np.linspace(0.4, 1.0, inputs.size), bits, 10)
+    with pytest.raises(MeasurementError, match="drifts"):
+        measure.doublet_impulse(base, swapped, bits, 10, 0.075, ideal_baseline=inputs)
 
 
 def test_doublet_rejects_equal_bits_and_garbled_input():
