@@ -88,6 +88,8 @@ LS2PB x2p_b s2p_b 5e11
 LS2NB x2n_b s2n_b 5e11
 .endif
 .include loop_filter_start.spice
+.nodeset v(x1p_a)=0.6 v(x1n_a)=0.6 v(x2p_a)=0.6 v(x2n_a)=0.6 v(s1p_a)=0.6 v(s1n_a)=0.6 v(s2p_a)=0.6 v(s2n_a)=0.6
+.nodeset v(x1p_b)=0.6 v(x1n_b)=0.6 v(x2p_b)=0.6 v(x2n_b)=0.6 v(s1p_b)=0.6 v(s1n_b)=0.6 v(s2p_b)=0.6 v(s2n_b)=0.6
 
 .include circuits/int1.spice
 .include circuits/int2.spice

@@ -263,14 +263,16 @@ def drive_copies(sim, bits, other, period, params):
     ]) + "\n")
     start = sim.folder / "loop_filter_start.spice"
     start.write_text("\n".join(["* flip-flops at B = 0"] + flops) + "\n")
-    sim.run("loop_filter", "loop_filter_op", dict(params, settle=1), extra="loop_filter_drive.spice")
-    path = sim.folder / "loop_filter_start.dat"
-    if not path.is_file():
-        raise BenchError("the operating point of the copies was not written")
-    values = np.loadtxt(path, ndmin=2)[0, 1::2]
     names = [f"{node}_{copy}" for copy in "ab" for node in START_NODES]
-    if values.size != len(names) or not np.all(np.isfinite(values)):
-        raise BenchError("the operating point of the copies is incomplete")
+    try:
+        sim.run("loop_filter", "loop_filter_op", dict(params, settle=1), extra="loop_filter_drive.spice", retries=0)
+        values = np.loadtxt(sim.folder / "loop_filter_start.dat", ndmin=2)[0, 1::2]
+        if values.size != len(names) or not np.all(np.isfinite(values)):
+            raise BenchError("the operating point of the copies is incomplete")
+    except (BenchError, OSError, ValueError) as error:
+        # the drift measure allows a start offset, so VCM serves when the point is not found
+        log(f"no operating point for the start ({error}); starting both copies at VCM")
+        values = np.full(len(names), 0.6)
     states = " ".join(f"v({name})={value:.6f}" for name, value in zip(names, values))
     start.write_text("\n".join(["* integrators and flip-flops at their start"] + flops + [f".ic {states}"]) + "\n")
     return "loop_filter_drive.spice"

@@ -56,6 +56,49 @@ Figures are from the schematic at the corner named, from the bench named.
   end because chains of rsil with an open end make the matrix singular. Source
   stepping converges every time and costs only time.
 
+### Input-referred noise: three attempts, row still missed
+
+The noise row (15 uVrms from 1 Hz to 40 kHz) misses at every corner with the
+present OTA: 58 to 82 uVrms in the `noise` bench, 76 at fast, 85 C. Nearly all of
+it is flicker noise of the first-stage PMOS loads (12/0.5 um, gm/ID 12), whose
+gates the CMFB amplifier drives. Everything else adds about 10 uVrms (Rin 7.0,
+Rdac1 7.05, the rest of the OTA 6.1). Three attempts were made and recorded.
+
+1. **First cut.** Small fast loads keep the CMFB loop simple and stable
+   (margins 68 to 78 degrees) and fail the noise row by a factor of four to five.
+2. **Large fixed loads, CMFB into the tail.** Loads of 60/16 um (960 um2, gm/ID
+   5.4) brought the noise to 10.2 uVrms at fast, 0 C. The OTA then had a second
+   stable state: with the outputs low, the input pair is off, the loads hold the
+   first stage at VDDA and the output sinks hold the outputs low against the
+   resistor currents. The benches that close the loop with bench inductors
+   landed in it at several corners. At tt, 85 C the gm/ID 5 loads also left
+   saturation, and the gain fell to 47 dB.
+3. **Replica-biased loads with a CMFB share.** Fixed 90/16 um loads biased from
+   a replica of the input pair, with a small CMFB-controlled share. A replica on
+   the main tail removed the low railed state but made a high one, in which the
+   pair and replica are in triode and any share satisfies KCL. A replica stage
+   with its own tail and a share of 0 to 10 uA has no railed state by analysis and
+   met stability at tt (dm 60.3 degrees, cm 63.2), but the noise and psrr benches
+   found no operating point with it, so its noise was never measured. The
+   estimate is 6 uVrms of load noise and 12 uVrms in all.
+
+The present OTA stays in the design and the row stays in `signoff/pending` with
+its best figure. The next attempt is the third version with operating-point
+hints in the noise and psrr benches, or an OTA that solves more easily.
+
+### Other OTA findings
+
+- **Input pair gain.** The NMOS input pair reaches gm/gds of only about 50 even
+  at L = 8 um and measures gm/ID 17.4 at 20 uA, not the 24 that the table gave
+  for the drawn size. The first stage's gain is then about 43, and the loaded
+  integrator gain 54 to 61 dB against the 60 dB target.
+- **CMFB sense lag.** The 150 kOhm sense resistors with about 1 pF of rsil
+  substrate capacitance at the sense node form a lag near 1.1 MHz. Larger sense
+  capacitors (1.5 pF) raised the common-mode margin from 48 to 60 degrees in the
+  third attempt.
+- **Finger widths.** Mirror copies must use the diode's finger width; a 1.76 um
+  finger against a 3 um diode gave a 15% ratio error.
+
 ## Loop and benches
 
 - **Trim search too slow.** A search that reset the circuit for each of the
