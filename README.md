@@ -32,12 +32,10 @@ gives the code for each corner.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and come from the
-sign-off run `signoff run signoff/ocadel.toml` of 2026-12-20 at the three locked
-corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V,
-85 C, bcs passives). The psrr, noise and stability figures, and the impulse at
-fast in the 10 kHz mode, come from `signoff sim` runs of the same benches on the
-same netlists. CI repeats all of them on every landing.
+All figures are from the schematic (no block is drawn yet) and come from one
+sign-off run, `.ci/run` on a clean clone of commit 6be6ec5 (2026-12-20), at the
+three locked corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, wcs passives;
+fast: ff, 1.32 V, 85 C, bcs passives). That run ended SIGNOFF OPEN.
 
 | Row | Limit | Measured, worst | Where | Status |
 |---|---|---|---|---|
@@ -46,19 +44,20 @@ same netlists. CI repeats all of them on every landing.
 | dc_swing | at most 0.3 V | 0.294 V | fast, +0.5 FS | met |
 | convert, clocks from supply ramp | at most 64 | 42 | fast, -0.5 FS | met |
 | convert_tt, -6 dBFS tone | at most 0.02 FS | 0.0042 FS | tt, 40 kHz mode | met |
-| psrr, worst of 20 samples | at least 50 dB | 57.4 dB | slow | met at slow; tt and fast run in CI |
-| noise, 1 Hz to 40 kHz | at most 15 uVrms | 76.7 uVrms | fast, 85 C | missed |
+| psrr, worst of 20 samples | at least 50 dB | 57.4 dB | slow | met |
+| noise, 1 Hz to 40 kHz | at most 15 uVrms | 82.4 uVrms | slow, 85 C | missed (58.6 at best) |
 | quantizer, 1 mV | at most 5 ns | 1.53 ns | slow, 0 C | met (schematic core) |
 | power, 40 kHz mode | at most 500 uW | 419 uW | tt | met |
-| ota_pm | at least 60 deg | 59.6 deg | tt, 0 C | missed |
-| cmfb_pm | at least 45 deg | 71.6 deg | tt, 0 C | met |
+| ota_pm | at least 60 deg | 53.8 deg | fast, 0 C | missed at three of six runs |
+| cmfb_pm | at least 45 deg | 66.3 deg | fast, 0 C | met |
 | startup | at most 10 us | 0 us | every corner, both ramps | met |
 | trim (project row) | at most 4.8% | 9.64% | slow, 85 C | missed at two crossings |
 | sndr_10k, sndr_40k, agreement | | | | model not built yet |
 | decimator, reset, route, slack | | | | decimator not built yet |
 
 The impulse errors of the other runs are 7.2% (tt, 10 kHz), 4.0% (tt, 40 kHz),
-3.0% (fast, 40 kHz), 1.8% (slow, 40 kHz) and 1.6% (slow, 10 kHz).
+3.0% (fast, 40 kHz), 1.8% (slow, 40 kHz) and 1.6% (slow, 10 kHz). The open rows
+and their reasons are in `signoff/pending`.
 
 ### Trim codes
 
@@ -129,26 +128,26 @@ bench's own deck with that code in either mode. Measurements on waveforms are in
 
 ### Simulation cost
 
-The table is written by `scripts/cpu_table.py` from the sign-off run of
-2026-12-20. Each run is one single-threaded ngspice on its own core, so its wall
-time is its CPU time. The stability, psrr and noise benches and the fast
-10 kHz impulse run are not in that run; from single runs they add about 15, 27
-and 1.5 CPU minutes, and 4 for the impulse run.
+The table is written by `scripts/cpu_table.py` from the same run. Each run is
+one single-threaded ngspice, eight at a time on eight cores, so its wall time
+stands for its CPU time.
 
 | Bench | Runs | Clocks a run | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
-| dc | 6 | 45 + 320 | 54.6 | 9.2 |
+| dc | 6 | 45 + 320 | 57.6 | 10.0 |
 | decoder | 3 | 8 codes | 0.1 | 0.0 |
-| impulse | 5 | 45 + 2 x 12 | 15.9 | 3.6 |
-| quantizer | 6 | 16 | 3.2 | 0.6 |
-| sine | 2 | 45 + 416 | 23.5 | 12.5 |
+| impulse | 6 | 45 + 2 x 12 | 18.2 | 3.6 |
+| noise | 6 | .noise | 1.0 | 0.2 |
+| psrr | 60 | ac | 17.2 | 0.5 |
+| quantizer | 6 | 16 | 3.5 | 0.6 |
+| sine | 2 | 45 + 416 | 27.3 | 14.6 |
+| stability | 6 | ac | 5.6 | 3.0 |
 | startup | 12 | ramp | 0.1 | 0.0 |
 | trim | 6 | 2 x 45 | 6.2 | 1.1 |
-| all | | | 103.7 | |
+| all | | | 136.8 | |
 
-With the benches above the whole run comes to about 150 CPU minutes against the
-budget of 120, and the sine run in the 40 kHz mode takes 12.5 minutes against 12.
-Both are listed as open work.
+The whole run takes 137 CPU minutes against the budget of 120, and the sine run
+in the 40 kHz mode 14.6 minutes against 12. Both stand in `signoff/pending`.
 
 ## Documents
 
