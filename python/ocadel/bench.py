@@ -133,10 +133,6 @@ def sample(time, wave, instants):
     return np.interp(instants, time, wave)
 
 
-def code_bits(code):
-    return {"trim_code": int(code)}
-
-
 # trim search
 
 TRIM_SEGMENT = 5
@@ -363,7 +359,6 @@ def bench_pulses(sim):
 # DC and start-up
 
 DC_SETTLE = 64
-RAMP_S = 1e-6
 
 
 def closed_loop_bits(sim, time, bs, vddd, period, count):

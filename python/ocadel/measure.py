@@ -270,22 +270,6 @@ def step_rc(time, output, step_v, before, after):
     return abs(step_v / change)
 
 
-def slope_rc(time, output, step_v, window):
-    """Return the effective RC from an integrator output ramp after an input step.
-
-    RC = step / slope, with the slope fitted over the time window (t0, t1).
-    """
-    time = _finite("time", time, 2)
-    output = _finite("integrator output", output, time.size)
-    inside = (time >= window[0]) & (time <= window[1])
-    if np.count_nonzero(inside) < 3:
-        raise MeasurementError("too few samples in the slope window")
-    slope = np.polyfit(time[inside], output[inside], 1)[0]
-    if abs(slope * (window[1] - window[0])) < 1e-4 or step_v == 0:
-        raise MeasurementError("no ramp at the integrator output")
-    return abs(step_v / slope)
-
-
 # integrator settling
 
 def first_order_lag(values, step, tau):

@@ -201,14 +201,6 @@ def test_choose_trim_rejects_bad_banks():
         measure.choose_trim(np.append(steps[:7], np.nan), steps)
 
 
-def test_slope_rc_known_answer():
-    time = np.linspace(0, 1e-6, 101)
-    output = 0.6 - 0.1 / 260e-9 * time
-    assert measure.slope_rc(time, output, 0.1, (0.2e-6, 0.8e-6)) == pytest.approx(260e-9)
-    with pytest.raises(MeasurementError):
-        measure.slope_rc(time, np.full(101, 0.6), 0.1, (0.2e-6, 0.8e-6))
-
-
 def test_step_rc_cancels_a_constant_ramp():
     time = np.linspace(0, 2e-6, 201)
     rc = 195e-9
