@@ -14,8 +14,7 @@ open loop filter, two copies driven apart by one or two bits
 * supplies and references, shared by both copies
 VDDA vdda_src 0 {vdd}
 RDDA vdda_src vdda 1
-* board decoupling at the pins; without it the 1 Ohm supply node is so stiff that
-* ngspice stops with 'timestep too small' at an odd clock edge
+* board decoupling at the pins
 CDDA vdda 0 1n
 VDDD vddd_src 0 {vddd}
 RDDD vddd_src vddd 1

@@ -13,8 +13,7 @@ closed loop with a tone at the band edge
 * supplies and references ramp up together from 0 V
 VDDA vdda_src 0 pwl(0 0 {ramp} {vdd})
 RDDA vdda_src vdda 1
-* board decoupling at the pins; without it the 1 Ohm supply node is so stiff that
-* ngspice stops with 'timestep too small' at an odd clock edge
+* board decoupling at the pins
 CDDA vdda 0 1n
 VDDD vddd_src 0 pwl(0 0 {ramp} {vddd})
 RDDD vddd_src vddd 1
@@ -29,8 +28,7 @@ VVCM vcm_src 0 pwl(0 0 {ramp} 0.6)
 RVCM vcm_src vcm 100
 CVCM vcm 0 100p
 
-* clock, rising edges at n T, written out point by point because a long pulse source
-* puts breakpoints a rounding error apart and stops with 'timestep too small'
+* clock, rising edges at n T, written out edge by edge
 .include clock_drive.spice
 RCLK clk_src clk 50
 

@@ -112,8 +112,8 @@ class Simulation:
 def clock_drive(sim, period, count, start_high=False):
     """Write the clock as explicit PWL points: rising edges at n T, falling at n T + T/2.
 
-    A pulse source over hundreds of periods puts two breakpoints a rounding error
-    apart and ngspice stops with 'timestep too small', so every edge is listed.
+    Every edge is listed so that its breakpoint is exact, not the pulse
+    source's running sum of periods.
     """
     edge = EDGE_NS * 1e-9
     points = [(0.0, sim.vdd if start_high else 0.0)]

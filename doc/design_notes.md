@@ -119,11 +119,14 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
 - **Flip-flop state lost at time zero.** A bench clock that starts low opens the
   flip-flop's slave, which then shows the master's arbitrary operating point
   instead of the .ic state. Benches that set B now start with the clock high.
-- **'Timestep too small' at a clock edge after 86 to 209 clocks.** A pulse
-  source over hundreds of periods puts two breakpoints a rounding error apart at
-  some edge (the step fell to 2e-21 s at t = 195 T with nothing moving in the
-  circuit). The clock of every long bench is now written out as explicit PWL
-  points. A decoupling capacitor in the core and other tolerances did not help.
+- **'Timestep too small' in long transients (not fixed at the cause).** Closed-loop
+  runs stopped after 6 to 209 clocks with the step at 2e-21 s and "trouble with
+  node vdda", at a point where nothing in the circuit moved fast. An explicit PWL
+  clock, a 4 pF decoupling capacitor in the core, 1 nF of board decoupling and
+  other tolerances each moved the stop but did not remove it; the cause is not
+  known. The bench runner therefore runs a deck that stops this way again with a
+  step limit of T/51, then T/53, and logs each retry. Every long run of the
+  sign-off has passed this way so far.
 - **Fast path short by 0.7 units at sample 1.** The coefficients from the DAC-side
   pulses left impulse sample 1 at 1.3 instead of 2 (9.5% at tt). The integrators
   settle with a time constant of 0.16 T and 0.24 T in the 40 kHz mode, because the
