@@ -14,11 +14,39 @@ VREFN refn_src 0 0.4
 RREFN refn_src vrefn 100
 CREFN vrefn 0 100p
 
-* 40 kHz mode at 10.24 MHz, trim code 4
+* 40 kHz mode at 10.24 MHz
 VMODE mode 0 {vdd}
-VT0 trim0 0 0
-VT1 trim1 0 0
-VT2 trim2 0 {vdd}
+
+* Trim code 4 on the thermometer lines, each through the output resistance of a
+* minimum decoder gate, so that the core is the only block in the deck.
+VTH1 th1_src 0 {vdd}
+VTH2 th2_src 0 {vdd}
+VTH3 th3_src 0 {vdd}
+VTH4 th4_src 0 {vdd}
+VTH5 th5_src 0 0
+VTH6 th6_src 0 0
+VTH7 th7_src 0 0
+VTHB1 thb1_src 0 0
+VTHB2 thb2_src 0 0
+VTHB3 thb3_src 0 0
+VTHB4 thb4_src 0 0
+VTHB5 thb5_src 0 {vdd}
+VTHB6 thb6_src 0 {vdd}
+VTHB7 thb7_src 0 {vdd}
+RTH1 th1_src th1 5k
+RTH2 th2_src th2 5k
+RTH3 th3_src th3 5k
+RTH4 th4_src th4 5k
+RTH5 th5_src th5 5k
+RTH6 th6_src th6 5k
+RTH7 th7_src th7 5k
+RTHB1 thb1_src thb1 5k
+RTHB2 thb2_src thb2 5k
+RTHB3 thb3_src thb3 5k
+RTHB4 thb4_src thb4 5k
+RTHB5 thb5_src thb5 5k
+RTHB6 thb6_src thb6 5k
+RTHB7 thb7_src thb7 5k
 
 * clock, rising edges at tper/2 + k*tper
 VCLK clk_src 0 pulse(0 {vdd} {tper/2} 0.2n 0.2n {tper/2 - 0.2n} {tper})
@@ -40,9 +68,6 @@ RSUMP fbp sum 100
 CSUMP fbp 0 5p
 RSUMN fbn sum 100
 CSUMN fbn 0 5p
-
-* trim decoder shared by the blocks
-XDEC trim0 trim1 trim2 th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vdda 0 decoder
 
 XDUT qinp qinn clk q q b bb fbp fbn bs mode th1 th2 th3 th4 th5 th6 th7 thb1 thb2 thb3 thb4 thb5 thb6 thb7 vrefp vrefn vdda vddd 0 core
 
@@ -118,7 +143,14 @@ let kickback = max(abs(kickmax), abs(kickmin))
 echo "kickback_mv = $&kickback"
 
 * DAC reference ends after the falling edges at 4T (B falls) and 8T (B rises)
+* dac_delay_ns: falling clock edge to the later mid-level crossing of the two ends
+* dac_skew_ps: time between the two ends' mid-level crossings, worse edge
+* dac_cm_mv: largest move of the two ends' mean from its level before the edge,
+* within 5 ns, which Cff couples into both summing nodes as a common-mode kick
+let refcm = (v(xdut.xdac.xp1.ref) + v(xdut.xdac.xn1.ref)) / 2
 let dac = 0
+let skew = 0
+let cmmove = 0
 let edge = 4
 while edge < 9
   let from = edge * period - 2n
@@ -126,10 +158,21 @@ while edge < 9
   meas tran tp when v(xdut.xdac.xp1.ref)=0.6 cross=1 from=$&tfall
   meas tran tn when v(xdut.xdac.xn1.ref)=0.6 cross=1 from=$&tfall
   let dac = max(dac, max(tp - tfall, tn - tfall))
+  let skew = max(skew, abs(tp - tn))
+  let tbefore = tfall - 0.1n
+  let tafter = tfall + 5n
+  meas tran cmbefore find refcm at=$&tbefore
+  meas tran cmhigh max refcm from=$&tfall to=$&tafter
+  meas tran cmlow min refcm from=$&tfall to=$&tafter
+  let cmmove = max(cmmove, max(cmhigh - cmbefore, cmbefore - cmlow))
   let edge = edge + 4
 end
 let dac_ns = dac * 1e9
+let skew_ps = skew * 1e12
+let cm_mv = cmmove * 1e3
 echo "dac_delay_ns = $&dac_ns"
+echo "dac_skew_ps = $&skew_ps"
+echo "dac_cm_mv = $&cm_mv"
 
 * charge into FBP after the falling edge at 8T, 50% of the Cff step
 let charge = integ((v(fbp) - 0.6) / 100) + 5p * (v(fbp) - 0.6)

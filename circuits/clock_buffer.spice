@@ -1,9 +1,9 @@
 * clock buffer
 .subckt clock_buffer CLK CK CKB VDDA VSS
 
-* square up the pad clock with a small load on the pin
-XMP1 CLKN CLK VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XMN1 CLKN CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* square up the pad clock, 3 um of gate on the pin to drive the 6 um second stage
+XMP1 CLKN CLK VDDA VDDA sg13_lv_pmos w=2u l=0.13u
+XMN1 CLKN CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * drive the comparator tail and resets and the flop, about 30 fF
 XMP2 CK CLKN VDDA VDDA sg13_lv_pmos w=4u l=0.13u

@@ -14,11 +14,11 @@ XI3 S1 S2 VDDA VSS retime_flop_inv wp=2.4u wn=1.2u
 XI4 S2 S3 VDDA VSS retime_flop_inv
 XT4 S3 S1 CK CKB VDDA VSS retime_flop_tg
 
-* drive both DAC phases, about 80 fF each with the slow DAC gates and wire
-XMPB B S1 VDDA VDDA sg13_lv_pmos w=4u l=0.13u
-XMNB B S1 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XMPBB BB S2 VDDA VDDA sg13_lv_pmos w=4u l=0.13u
-XMNBB BB S2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+* drive both DAC phases, about 200 fF each with the slow DAC and the fast DAC's gates
+XMPB B S1 VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+XMNB B S1 VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMPBB BB S2 VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+XMNBB BB S2 VSS VSS sg13_lv_nmos w=4u l=0.13u
 .ends retime_flop
 
 * minimum devices by default, EN high passes A to Y
