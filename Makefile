@@ -4,8 +4,9 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/python
 SIGNOFF ?= signoff
+PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all setup build gmid signoff check pytest pulses clean
+.PHONY: all setup build gmid layout signoff check pytest pulses clean
 
 all: build signoff
 
@@ -23,9 +24,16 @@ build/gmid/gmid_nmos_tt.csv: scripts/gmid.py
 pytest: setup
 	$(PYTHON) -m pytest -q tests/python
 
+# the drawn core, with the kit's PCells in KLayout's Python
+layout:
+	$(PYTHON_EXE) layout/core.py
+
 # the whole sign-off; its last line is the verdict
-signoff: build
-	$(SIGNOFF) run signoff/ocadel.toml
+signoff: build layout
+	status=0; \
+	$(SIGNOFF) run signoff/core.toml || status=1; \
+	$(SIGNOFF) run signoff/ocadel.toml || status=1; \
+	exit $$status
 
 check: build pytest signoff
 

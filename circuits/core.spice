@@ -14,7 +14,8 @@ XDAC B BB FBP FBN MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6
 
 XBS B BS VDDD VSS bitstream_buffer
 
-* local decoupling: the clock edges draw their charge from here, not through the supply wiring
-XCDA VDDA VSS cap_cmim w=51.6u l=51.6u ; 4 pF, 50 times the charge of one clock edge
-XCDD VDDD VSS cap_cmim w=18.2u l=18.2u ; 0.5 pF for the bitstream buffer
+* Local decoupling, drawn as long plates that fit the cap row. The clock edges draw their
+* charge from here, not through the supply wiring.
+XCDA VDDA VSS cap_cmim w=88.75u l=30u ; 4 pF, 50 times the charge of one clock edge
+XCDD VDDD VSS cap_cmim w=11.04u l=30u ; 0.5 pF for the bitstream buffer
 .ends core
