@@ -5,9 +5,10 @@
 XMP1 CLKN CLK VDDA VDDA sg13_lv_pmos w=2u l=0.13u
 XMN1 CLKN CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* drive the comparator tail and resets and the flop, about 30 fF
-XMP2 CK CLKN VDDA VDDA sg13_lv_pmos w=4u l=0.13u
-XMN2 CK CLKN VSS VSS sg13_lv_nmos w=2u l=0.13u
+* drive the comparator tail and resets and the flop, about 30 fF of gates and 60 fF of
+* drawn wiring
+XMP2 CK CLKN VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=2
+XMN2 CK CLKN VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * Derive the flop's complement from CK. The one-gate overlap at the falling edge is
 * harmless because D has been stable for 40 ns by then.

@@ -3,14 +3,15 @@
 
 * master, transparent while CK is high
 XT1 D M1 CK CKB VDDA VSS retime_flop_tg
-XI1 M1 M2 VDDA VSS retime_flop_inv wp=1.2u wn=0.6u
+XI1 M1 M2 VDDA VSS retime_flop_inv wp=2.4u wn=1.2u
 XI2 M2 M3 VDDA VSS retime_flop_inv
 XT2 M3 M1 CKB CK VDDA VSS retime_flop_tg
 
 * Slave, transparent while CK is low. The path from M2 to B and BB is wider than the
-* rest because it sets the DAC delay after the falling edge.
-XT3 M2 S1 CKB CK VDDA VSS retime_flop_tg wn=0.6u wp=1.2u
-XI3 S1 S2 VDDA VSS retime_flop_inv wp=2.4u wn=1.2u
+* rest because it sets the DAC delay after the falling edge, through about 35 fF of
+* drawn wiring on S1.
+XT3 M2 S1 CKB CK VDDA VSS retime_flop_tg wn=1.2u wp=2.4u
+XI3 S1 S2 VDDA VSS retime_flop_inv wp=4.8u wn=2.4u ; BB within about 0.1 ns of B
 XI4 S2 S3 VDDA VSS retime_flop_inv
 XT4 S3 S1 CK CKB VDDA VSS retime_flop_tg
 

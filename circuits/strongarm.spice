@@ -7,11 +7,12 @@ XM0 TAIL CK VSS VSS sg13_lv_nmos w=2u l=0.13u
 XM1 XN INP TAIL VSS sg13_lv_nmos w=2u l=0.13u
 XM2 XP INN TAIL VSS sg13_lv_nmos w=2u l=0.13u
 
-* cross-coupled latch, OUTP ends high when INP > INN
-XM3 OUTN OUTP XN VSS sg13_lv_nmos w=1u l=0.13u
-XM4 OUTP OUTN XP VSS sg13_lv_nmos w=1u l=0.13u
-XM5 OUTN OUTP VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XM6 OUTP OUTN VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+* Cross-coupled latch, OUTP ends high when INP > INN. 3 um, because the drawn outputs
+* carry about 20 fF of wiring each and the regeneration time is that over gm.
+XM3 OUTN OUTP XN VSS sg13_lv_nmos w=3u l=0.13u
+XM4 OUTP OUTN XP VSS sg13_lv_nmos w=3u l=0.13u
+XM5 OUTN OUTP VDDA VDDA sg13_lv_pmos w=3u l=0.13u
+XM6 OUTP OUTN VDDA VDDA sg13_lv_pmos w=3u l=0.13u
 
 * reset every internal node while CK is low, small because the low phase is 49 ns
 XM7 XN CK VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u

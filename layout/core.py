@@ -83,67 +83,85 @@ def via(bottom, upper, x, y):
 # every net's vertical drops: (net, x, y, layer), joined on a horizontal Metal3 track
 drops = []
 
+# The comparator's inner nodes rise to tracks of their own above the row instead, each pair
+# side by side between VSS shields and over the same span, so that both sides of the
+# StrongARM see the same wiring. Shielding XN from XP, and OUTN from OUTP, was tried and
+# gave more than 1 mV of offset at slow and fast, because each node's rises then cross a
+# different set of tracks.
+SHIELDED = [("TAIL",), ("VSS",), ("XN", "XP"), ("VSS",), ("OUTN", "OUTP"), ("VSS",)]
+PAIRS = {"XN": ("XN", "XP"), "XP": ("XN", "XP"), "OUTN": ("OUTN", "OUTP"), "OUTP": ("OUTN", "OUTP")}
+
+# The rises of XP and OUTP run longer beside their own outputs than those of XN and OUTN,
+# so the XN and OUTN tracks run on by these lengths (um) to even out the extraction.
+TRIM = {"XN": 0.3, "OUTN": 1.8}
+BALANCED = {net for nets in SHIELDED if nets != ("VSS",) for net in nets}
+rises = []
+
 # devices: kind, width, fingers, drain, gate, source
 
 CLOCK = """
 n 1 1 CLKN CLK VSS
-n 2 1 CK CLKN VSS
+n 3 1 CK CLKN VSS
 n 0.5 1 CKB CK VSS
 p 2 1 CLKN CLK VDDA
-p 4 1 CK CLKN VDDA
+p 6 2 CK CLKN VDDA
 p 1 1 CKB CK VDDA
 """
-# input pair in halves, ABBA between shorted dummies
+# The comparator is drawn mirror-symmetric: a starred device is the mirror image of its
+# partner, with its source and drain strips swapped and its gate contact on the left. The
+# input pair is in halves, ABBA between shorted dummies, and the tail in two halves at the
+# ends. The latch's input inverters sit here too, which keeps the comparator outputs short.
 COMPARATOR = """
+n 1 1 TAIL CK VSS
+n 0.6 1 SET OUTN VSS
+n 3 1 OUTN OUTP XN
 n 1 1 VSS VSS VSS
 n 1 1 XN QINP TAIL
 n 1 1 XP QINN TAIL
-n 1 1 XP QINN TAIL
-n 1 1 XN QINP TAIL
-n 1 1 VSS VSS VSS
-n 2 1 TAIL CK VSS
-n 1 1 OUTN OUTP XN
-n 1 1 OUTP OUTN XP
-p 1 1 OUTN OUTP VDDA
-p 1 1 OUTP OUTN VDDA
-p 0.5 1 XN CK VDDA
-p 0.5 1 XP CK VDDA
+n* 1 1 XP QINN TAIL
+n* 1 1 XN QINP TAIL
+n* 1 1 VSS VSS VSS
+n* 3 1 OUTP OUTN XP
+n* 0.6 1 RESET OUTP VSS
+n* 1 1 TAIL CK VSS
 p 0.5 1 OUTN CK VDDA
-p 0.5 1 OUTP CK VDDA
+p 0.5 1 XN CK VDDA
+p 3 1 OUTN OUTP VDDA
+p 1.2 1 SET OUTN VDDA
+p* 1.2 1 RESET OUTP VDDA
+p* 3 1 OUTP OUTN VDDA
+p* 0.5 1 XP CK VDDA
+p* 0.5 1 OUTP CK VDDA
 """
 LATCH = """
-n 0.3 1 SET OUTN VSS
-n 0.3 1 RESET OUTP VSS
-n 0.3 1 QI RESET VSS
-n 0.3 1 QI QB VSS
-n 0.3 1 QB SET VSS
-n 0.3 1 QB QI VSS
-n 0.5 1 Q QB VSS
-p 0.6 1 SET OUTN VDDA
-p 0.6 1 RESET OUTP VDDA
-p 1.2 1 LATCH1 RESET VDDA
-p 1.2 1 QI QB LATCH1
-p 1.2 1 LATCH2 SET VDDA
-p 1.2 1 QB QI LATCH2
-p 1 1 Q QB VDDA
+n 1.2 1 QI RESET VSS
+n 1.2 1 QI QB VSS
+n 1.2 1 QB SET VSS
+n 1.2 1 QB QI VSS
+n 2 1 Q QB VSS
+p 2.4 1 LATCH1 RESET VDDA
+p 2.4 1 QI QB LATCH1
+p 2.4 1 LATCH2 SET VDDA
+p 2.4 1 QB QI LATCH2
+p 4 1 Q QB VDDA
 """
 FLOP = """
 n 0.3 1 D CK M1
-n 0.6 1 M2 M1 VSS
+n 1.2 1 M2 M1 VSS
 n 0.3 1 M3 M2 VSS
 n 0.3 1 M3 CKB M1
-n 0.6 1 M2 CKB S1
-n 1.2 1 S2 S1 VSS
+n 1.2 1 M2 CKB S1
+n 2.4 1 S2 S1 VSS
 n 0.3 1 S3 S2 VSS
 n 0.3 1 S3 CK S1
 n 4 1 B S1 VSS
 n 4 1 BB S2 VSS
 p 0.6 1 D CKB M1
-p 1.2 1 M2 M1 VDDA
+p 2.4 1 M2 M1 VDDA
 p 0.6 1 M3 M2 VDDA
 p 0.6 1 M3 CK M1
-p 1.2 1 M2 CK S1
-p 2.4 1 S2 S1 VDDA
+p 2.4 1 M2 CK S1
+p 4.8 1 S2 S1 VDDA
 p 0.6 1 S3 S2 VDDA
 p 0.6 1 S3 CKB S1
 p 8 2 B S1 VDDA
@@ -190,10 +208,12 @@ def switches(leg):
 GAP = 0.8
 
 
-def mos(kind, width, fingers, drain, gate, source, x0):
+def mos(kind, width, fingers, drain, gate, source, x0, mirrored=False):
     finger = width / fingers
     place(pcell(kind, w=f"{width:g}u", l="0.13u", ng=str(fingers)), x0, 0)
     strips = [x0 + 0.15 + 0.51 * j for j in range(fingers + 1)]
+    if mirrored:
+        return mirror_mos(finger, drain, gate, source, x0, strips)
     last_source = strips[-1] if fingers % 2 == 0 else strips[-2]
     last_drain = strips[-1] if fingers % 2 else strips[-2]
 
@@ -216,9 +236,25 @@ def mos(kind, width, fingers, drain, gate, source, x0):
 
     via("Metal1", "Metal2", strips[0], -0.51)
     via("Metal1", "Metal2", strips[1], finger + 0.51)
-    drops.extend([(source, strips[0], -0.51, "Metal2"), (drain, strips[1], finger + 0.51, "Metal2"),
-                  (gate, contact, finger + 1.05, "Metal2")])
+    for net, x, y in [(source, strips[0], -0.51), (drain, strips[1], finger + 0.51), (gate, contact, finger + 1.05)]:
+        (rises if net in BALANCED else drops).append((net, x, y, "Metal2"))
     return x0 + max(0.3 + 0.51 * fingers, 1.32)
+
+
+def mirror_mos(finger, drain, gate, source, x0, strips):
+    """A single-finger device drawn as the mirror image of mos(): source right, drain left, contact left."""
+    rect("Metal1", strips[1] - 0.08, -0.62, strips[1] + 0.08, 0)
+    rect("Metal1", strips[0] - 0.08, finger, strips[0] + 0.08, finger + 0.62)
+    contact = x0 + 0.81 - 1.17
+    rect("GatPoly", x0 + 0.34, finger, x0 + 0.47, finger + 1.2)
+    rect("GatPoly", contact - 0.15, finger + 0.9, x0 + 0.47, finger + 1.2)
+    via("GatPoly", "Metal2", contact, finger + 1.05)
+    rect("Metal1", contact - 0.15, finger + 0.9, contact + 0.15, finger + 1.2)
+    via("Metal1", "Metal2", strips[1], -0.51)
+    via("Metal1", "Metal2", strips[0], finger + 0.51)
+    for net, x, y in [(source, strips[1], -0.51), (drain, strips[0], finger + 0.51), (gate, contact, finger + 1.05)]:
+        (rises if net in BALANCED else drops).append((net, x, y, "Metal2"))
+    return x0 + 0.81
 
 
 def tie(x, well):
@@ -234,21 +270,24 @@ def tie(x, well):
     return x + 1.0
 
 
-TIE_EVERY = 12.0
+TIE_EVERY = 28.0
 
 
 def group(text, x0, well=None):
     """A run of devices of one kind, with a tie at each end and between them every TIE_EVERY um."""
     start = x0 + (1.5 if well else 0.0)
+    if well is None and BALANCED & set(text.split()):
+        rises.append(("VSS", start + 0.39, 0.39, "Metal2"))
     x, tallest = tie(start, well) + 1.0, 0.0
     last_tie = x
     for line in text.strip().splitlines():
         kind, width, fingers, drain, gate, source = line.split()
-        width, fingers = float(width), int(fingers)
+        width, fingers, mirrored = float(width), int(fingers), kind.endswith("*")
         if x - last_tie > TIE_EVERY:
             x = tie(x, well) + 1.0
             last_tie = x
-        x = mos("nmos" if kind == "n" else "pmos", width, fingers, drain, gate, source, x) + GAP
+        start_at = x + (0.51 if mirrored else 0.0)
+        x = mos("nmos" if kind[0] == "n" else "pmos", width, fingers, drain, gate, source, start_at, mirrored) + GAP
         tallest = max(tallest, width / fingers)
     x = tie(x + 0.2, well)
     if well is None:
@@ -257,15 +296,33 @@ def group(text, x0, well=None):
     return x + 1.5
 
 
-def device_row(x):
+def pair(text, x):
+    """The NMOS and then the PMOS of a block."""
+    lines = text.strip().splitlines()
+    x = group("\n".join(line for line in lines if line[0] == "n"), x) + 1.5
+    return group("\n".join(line for line in lines if line[0] == "p"), x, "VDDA") + 2.0
+
+
+CAPS_Y = 10.0
+
+
+def floorplan(x):
+    """Each leg's switches under its Cff bank next to the resistor taps, then the gates and the logic."""
+    for leg in LEGS:
+        devices = pair("\n".join(switches(leg)), x)
+        x = max(devices, bank(leg, x + 3.0, CAPS_Y) + 1.0)
     gate_n, gate_p = gates()
-    blocks = [CLOCK, COMPARATOR, LATCH, FLOP, gate_n + "\n" + gate_p] + ["\n".join(switches(leg)) for leg in LEGS]
-    for text in blocks:
-        lines = text.strip().splitlines()
-        x = group("\n".join(l for l in lines if l[0] == "n"), x) + 1.5
-        x = group("\n".join(l for l in lines if l[0] == "p"), x, "VDDA") + 2.0
+    x = pair(gate_n + "\n" + gate_p, x)
+    logic = x
+    for text in (CLOCK, COMPARATOR, LATCH, FLOP):
+        x = pair(text, x)
     x = group(BUFFER_N, x) + 1.5
-    return group(BUFFER_P, x, "VDDD") + 2.0
+    x = group(BUFFER_P, x, "VDDD") + 2.0
+
+    # decoupling over the logic, clear of the comparator's own tracks
+    right = decoupling(max(logic, x - 88.75 - 11.04 - 6.0), CAPS_Y + 8.0, 88.75, 30.0, "VDDA") + 4.0
+    decoupling(right, CAPS_Y + 8.0, 11.04, 30.0, "VDDD")
+    return x
 
 
 # Rfast: one rsil PCell a segment, P and N segments of a mode in alternate rows
@@ -392,7 +449,7 @@ def decoupling(x0, y0, width, height, plus):
 PORTS = ("QINP QINN CLK Q D B BB FBP FBN BS MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 "
          "VREFP VREFN VDDA VDDD VSS").split()
 WIDE = {"VDDA": 1.2, "VSS": 1.2, "VREFP": 1.2, "VREFN": 1.2, "VDDD": 0.6}
-PITCH = 0.6
+PITCH = 1.0
 
 
 def channel(y_top):
@@ -421,14 +478,33 @@ def channel(y_top):
     return y
 
 
+def shielded_tracks(y0):
+    """The comparator's own tracks above the row: pairs share one span, VSS shields span them all."""
+    span = {}
+    for net, x, _, _ in rises:
+        low, high = span.get(net, (x, x))
+        span[net] = (min(low, x), max(high, x))
+    everything = (min(low for low, _ in span.values()) - 0.5, max(high for _, high in span.values()) + 0.5 + max(TRIM.values()))
+    place_of, y = {}, y0
+    for nets in SHIELDED:
+        alike = PAIRS.get(nets[0], nets)
+        low, high = everything if nets == ("VSS",) else (min(span[n][0] for n in alike), max(span[n][1] for n in alike))
+        for net in nets:
+            rect("Metal3", low - 0.4, y - 0.15, high + 0.4 + TRIM.get(net, 0.0), y + 0.15)
+            place_of.setdefault(net, []).append(y)
+            y += 0.7
+    for net, x, y_from, _ in rises:
+        rails = place_of[net]
+        rect("Metal2", x - 0.1, y_from, x + 0.1, max(rails))
+        for rail in rails:
+            via("Metal2", "Metal3", x, rail)
+    return y
+
+
 def main():
-    edge = device_row(14.0)
-    cap_x = edge + 4.0
-    for leg in ("XP1", "XN1", "XP0", "XN0"):
-        cap_x = bank(leg, cap_x + 3.0, 4.0) + 4.0
-    cap_x = decoupling(cap_x + 2.0, 4.0, 88.75, 30.0, "VDDA") + 4.0
-    decoupling(cap_x, 4.0, 11.04, 30.0, "VDDD")
-    resistors(14.0, 42.0)
+    floorplan(14.0)
+    resistors(14.0, CAPS_Y + 42.0)
+    shielded_tracks(4.0)
     bottom = channel(-2.5)
     missing = [net for net in PORTS if not any(net == d[0] for d in drops)]
     if missing:
