@@ -1,8 +1,6 @@
 """Quantizer core layout"""
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -13,38 +11,10 @@ sys.path[:0] = [KIT, f"{KIT}/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+sys.path.insert(0, str(ROOT / "layout"))
+from dac_numbers import read_dac  # noqa: E402
 
-
-# calculator's numbers from the fast DAC
-
-def value(text):
-    match = re.fullmatch(r"([-+\d.e]+)([fpnum]?)", text.strip().lower())
-    return float(match[1]) * SCALE[match[2]]
-
-
-def read_dac(path):
-    """cff1, cff0, each leg's segment length and count, and each bank's unit counts."""
-    text = re.sub(r"\n\+", " ", path.read_text())
-    parts = {m[1]: (m[2], m[3]) for m in re.finditer(r"(?ms)^\.subckt (\w+)([^\n]*)\n(.*?)^\.ends", text)}
-    top = dict(re.findall(r"(\w+)=(\S+)", parts["dac_fast"][0]))
-    legs = {}
-    for name, model, seg, cnom in re.findall(r"(?m)^(X[PN][01]) .* (dac_fast_leg\d)\s+seg=(\S+)\s+cnom=\{(\w+)\}", parts["dac_fast"][1]):
-        quarter = re.findall(r"(?m)^XR\d .* (dac_fast_quarter\d) ", parts[model][1])
-        pieces = sum(len(re.findall(r"(?m)^XR\d .* rsil ", parts[q][1])) for q in quarter)
-        legs[name] = {"length": value(seg) * 1e6, "segments": pieces, "cnom": value(top[cnom])}
-    bank = parts["dac_fast_bank"][1]
-    side = re.search(r"\.param side = \{(.*)\}", bank)[1]
-    base = int(re.search(r"(?m)^XC0 .* m=(\d+)", bank)[1])
-    trims = [int(n) for n in re.findall(r"(?m)^XL\d .* units=(\d+)", bank)]
-    for leg in legs.values():
-        expression = side.replace("cnom", repr(leg["cnom"])).replace("1u", "1e-6")
-        leg["side"] = round(eval(expression, {"sqrt": math.sqrt}) * 1e6, 2)
-        leg["units"] = [base] + trims
-    return legs
-
-
-DAC = read_dac(ROOT / "circuits/dac_fast.spice")
+DAC = read_dac((ROOT / "circuits/dac_fast.spice").read_text())
 
 # drawing primitives, in um
 
@@ -83,17 +53,10 @@ def via(bottom, upper, x, y):
 # every net's vertical drops: (net, x, y, layer), joined on a horizontal Metal3 track
 drops = []
 
-# The comparator's inner nodes rise to tracks of their own above the row instead, each pair
-# side by side between VSS shields and over the same span, so that both sides of the
-# StrongARM see the same wiring. Shielding XN from XP, and OUTN from OUTP, was tried and
-# gave more than 1 mV of offset at slow and fast, because each node's rises then cross a
-# different set of tracks.
-SHIELDED = [("TAIL",), ("VSS",), ("XN", "XP"), ("VSS",), ("OUTN", "OUTP"), ("VSS",)]
-PAIRS = {"XN": ("XN", "XP"), "XP": ("XN", "XP"), "OUTN": ("OUTN", "OUTP"), "OUTP": ("OUTN", "OUTP")}
-
-# The rises of XP and OUTP run longer beside their own outputs than those of XN and OUTN,
-# so the XN and OUTN tracks run on by these lengths (um) to even out the extraction.
-TRIM = {"XN": 0.3, "OUTN": 1.8}
+# The comparator's inner nodes and inputs rise to tracks of their own above the row instead,
+# VSS shields between the pairs. The two nodes of a pair run side by side over one span and
+# swap tracks at the comparator's axis, so that each sees what its mirror image sees.
+SHIELDED = [("TAIL",), ("VSS",), ("XN", "XP"), ("VSS",), ("OUTN", "OUTP"), ("VSS",), ("QINP", "QINN"), ("VSS",)]
 BALANCED = {net for nets in SHIELDED if nets != ("VSS",) for net in nets}
 rises = []
 
@@ -107,10 +70,17 @@ p 2 1 CLKN CLK VDDA
 p 6 2 CK CLKN VDDA
 p 1 1 CKB CK VDDA
 """
-# The comparator is drawn mirror-symmetric: a starred device is the mirror image of its
-# partner, with its source and drain strips swapped and its gate contact on the left. The
-# input pair is in halves, ABBA between shorted dummies, and the tail in two halves at the
-# ends. The latch's input inverters sit here too, which keeps the comparator outputs short.
+# The comparator is drawn mirror-symmetric about the middle of its NMOS row, with half of
+# its PMOS on either side. A starred device is the mirror image of its partner, with its
+# source and drain strips swapped and its gate contact on the left. The input pair is in
+# halves, ABBA between shorted dummies, and the tail in two halves at the ends. The
+# latch's input inverters sit here too, which keeps the comparator outputs short.
+COMPARATOR_LEFT = """
+p 1.2 1 SET OUTN VDDA
+p 3 1 OUTN OUTP VDDA
+p 0.5 1 XN CK VDDA
+p 0.5 1 OUTN CK VDDA
+"""
 COMPARATOR = """
 n 1 1 TAIL CK VSS
 n 0.6 1 SET OUTN VSS
@@ -118,20 +88,19 @@ n 3 1 OUTN OUTP XN
 n 1 1 VSS VSS VSS
 n 1 1 XN QINP TAIL
 n 1 1 XP QINN TAIL
+middle 2.4
 n* 1 1 XP QINN TAIL
 n* 1 1 XN QINP TAIL
 n* 1 1 VSS VSS VSS
 n* 3 1 OUTP OUTN XP
 n* 0.6 1 RESET OUTP VSS
 n* 1 1 TAIL CK VSS
-p 0.5 1 OUTN CK VDDA
-p 0.5 1 XN CK VDDA
-p 3 1 OUTN OUTP VDDA
-p 1.2 1 SET OUTN VDDA
-p* 1.2 1 RESET OUTP VDDA
-p* 3 1 OUTP OUTN VDDA
-p* 0.5 1 XP CK VDDA
+"""
+COMPARATOR_RIGHT = """
 p* 0.5 1 OUTP CK VDDA
+p* 0.5 1 XP CK VDDA
+p* 3 1 OUTP OUTN VDDA
+p* 1.2 1 RESET OUTP VDDA
 """
 LATCH = """
 n 1.2 1 QI RESET VSS
@@ -273,27 +242,40 @@ def tie(x, well):
 TIE_EVERY = 28.0
 
 
-def group(text, x0, well=None):
-    """A run of devices of one kind, with a tie at each end and between them every TIE_EVERY um."""
+def group(text, x0, well=None, ties_every=TIE_EVERY):
+    """A run of devices of one kind, with a tie at each end and between them every ties_every um.
+    A line 'middle GAP' leaves GAP um there and takes its centre as the comparator's axis."""
+    global AXIS
     start = x0 + (1.5 if well else 0.0)
-    if well is None and BALANCED & set(text.split()):
+    shields = well is None and bool(BALANCED & set(text.split()))
+    if shields:
         rises.append(("VSS", start + 0.39, 0.39, "Metal2"))
     x, tallest = tie(start, well) + 1.0, 0.0
     last_tie = x
     for line in text.strip().splitlines():
+        if line.startswith("middle"):
+            gap = float(line.split()[1])
+            AXIS = x - GAP + gap / 2
+            x += gap - GAP
+            continue
         kind, width, fingers, drain, gate, source = line.split()
         width, fingers, mirrored = float(width), int(fingers), kind.endswith("*")
-        if x - last_tie > TIE_EVERY:
+        if x - last_tie > ties_every:
             x = tie(x, well) + 1.0
             last_tie = x
         start_at = x + (0.51 if mirrored else 0.0)
         x = mos("nmos" if kind[0] == "n" else "pmos", width, fingers, drain, gate, source, start_at, mirrored) + GAP
         tallest = max(tallest, width / fingers)
+    if shields:
+        rises.append(("VSS", x + 0.2 + 0.39, 0.39, "Metal2"))
     x = tie(x + 0.2, well)
     if well is None:
         return x
     rect("NWell", x0, -1.5, x + 1.5, max(tallest + 0.31, 2.6))
     return x + 1.5
+
+
+AXIS = None
 
 
 def pair(text, x):
@@ -314,7 +296,14 @@ def floorplan(x):
     gate_n, gate_p = gates()
     x = pair(gate_n + "\n" + gate_p, x)
     logic = x
-    for text in (CLOCK, COMPARATOR, LATCH, FLOP):
+    x = pair(CLOCK, x)
+
+    # the comparator, symmetric about AXIS
+    x = group(COMPARATOR_LEFT, x, "VDDA", 40.0) + 2.0
+    x = group(COMPARATOR, x, None, 40.0) + 2.0
+    x = group(COMPARATOR_RIGHT, x, "VDDA", 40.0) + 2.0
+
+    for text in (LATCH, FLOP):
         x = pair(text, x)
     x = group(BUFFER_N, x) + 1.5
     x = group(BUFFER_P, x, "VDDD") + 2.0
@@ -458,7 +447,7 @@ def channel(y_top):
         low, high = span.get(net, (x, x))
         span[net] = (min(low, x), max(high, x))
     tracks, place_of, y = [], {}, y_top
-    for net in sorted(span, key=lambda n: (n not in WIDE, span[n][0])):
+    for net in sorted(span, key=lambda n: (n in WIDE, span[n][0])):
         width = WIDE.get(net, 0.3)
         free = next((t for t in tracks if t["width"] >= width and t["end"] + 1.0 < span[net][0]), None) if net not in WIDE else None
         if free is None:
@@ -479,25 +468,43 @@ def channel(y_top):
 
 
 def shielded_tracks(y0):
-    """The comparator's own tracks above the row: pairs share one span, VSS shields span them all."""
+    """The comparator's own tracks above the row. A pair's first net runs low left of the axis
+    and high right of it, through a Metal4 bridge, and its second net the other way in Metal3."""
     span = {}
     for net, x, _, _ in rises:
         low, high = span.get(net, (x, x))
         span[net] = (min(low, x), max(high, x))
-    everything = (min(low for low, _ in span.values()) - 0.5, max(high for _, high in span.values()) + 0.5 + max(TRIM.values()))
-    place_of, y = {}, y0
+    everything = (min(low for low, _ in span.values()) - 0.9, max(high for _, high in span.values()) + 0.9)
+    rail, y = {}, y0
     for nets in SHIELDED:
-        alike = PAIRS.get(nets[0], nets)
-        low, high = everything if nets == ("VSS",) else (min(span[n][0] for n in alike), max(span[n][1] for n in alike))
-        for net in nets:
-            rect("Metal3", low - 0.4, y - 0.15, high + 0.4 + TRIM.get(net, 0.0), y + 0.15)
-            place_of.setdefault(net, []).append(y)
-            y += 0.7
+        low = min(span[n][0] for n in nets) - 0.4 if nets != ("VSS",) else everything[0]
+        high = max(span[n][1] for n in nets) + 0.4 if nets != ("VSS",) else everything[1]
+        if len(nets) == 1:
+            rect("Metal3", low, y - 0.15, high, y + 0.15)
+            rail.setdefault(nets[0], []).append((y, y))
+            y += 1.0
+            continue
+        first, second = nets
+        below, above = y, y + 1.0
+        rect("Metal3", low, below - 0.15, AXIS - 0.6, below + 0.15)
+        rect("Metal3", AXIS + 0.6, above - 0.15, high, above + 0.15)
+        via("Metal3", "Metal4", AXIS - 0.6, below)
+        via("Metal3", "Metal4", AXIS + 0.6, above)
+        rect("Metal4", AXIS - 0.75, below, AXIS - 0.45, above + 0.15)
+        rect("Metal4", AXIS - 0.75, above - 0.15, AXIS + 0.6, above + 0.15)
+        rect("Metal3", low, above - 0.15, AXIS + 0.15, above + 0.15)
+        rect("Metal3", AXIS - 0.15, below - 0.15, AXIS + 0.15, above + 0.15)
+        rect("Metal3", AXIS - 0.15, below - 0.15, high, below + 0.15)
+        rail[first] = [(below, above)]
+        rail[second] = [(above, below)]
+        y += 2.0
     for net, x, y_from, _ in rises:
-        rails = place_of[net]
-        rect("Metal2", x - 0.1, y_from, x + 0.1, max(rails))
-        for rail in rails:
-            via("Metal2", "Metal3", x, rail)
+        heights = [left if x < AXIS else right for left, right in rail[net]]
+        rect("Metal2", x - 0.1, y_from, x + 0.1, max(heights))
+        for height in heights:
+            via("Metal2", "Metal3", x, height)
+    for net in ("QINP", "QINN"):
+        top.shapes(LAYER["Metal3.label"]).insert(db.DText(net, span[net][0], rail[net][0][0]))
     return y
 
 
@@ -506,7 +513,7 @@ def main():
     resistors(14.0, CAPS_Y + 42.0)
     shielded_tracks(4.0)
     bottom = channel(-2.5)
-    missing = [net for net in PORTS if not any(net == d[0] for d in drops)]
+    missing = [net for net in PORTS if not any(net == d[0] for d in drops + rises)]
     if missing:
         raise SystemExit(f"core layout: ports with no wire: {missing}")
     out = ROOT / "build/gds/core.gds"

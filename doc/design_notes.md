@@ -41,6 +41,97 @@ Figures are from the schematic at the corner named, from the bench named.
   3.1 ns after the falling edge at ss, 1.08 V, 0 C, because the NMOS that passes
   VREFN has only about 0.1 V of overdrive and slewed Cff. 40 um switches with
   stronger NAND and NOR drivers bring it to 1.10 ns.
+- **Fast DAC ends switched with unequal edges.** Each reference end of a leg was
+  driven by one PMOS (to VREFP) or one NMOS (to VREFN), each from its own gate.
+  The end that falls then crossed mid-level 140 ps before the one that rises at
+  tt and fast, and 140 ps after it at slow. Their mean moved by up to 124 mV
+  (fast, 85 C), which Cff couples into both summing nodes of the second
+  integrator. Each switch is now a transmission gate, and the P and N legs of a
+  mode share one pair of gate lines, so that both ends start on the same gate
+  edges. The residue comes from the NMOS that passes VREFN, whose overdrive
+  spreads from 0.1 V (slow) to 0.5 V (fast) while the PMOS keeps about 0.3 V.
+  No single PMOS-to-NMOS ratio balances all three corners, and 1.25 splits the
+  spread between them. A wider B driver and a stronger first clock stage keep
+  the level within 1.0 ns at slow.
+
+  | `quantizer` bench, schematic, 40 kHz legs | tt, 0 C | slow, 0 C | fast, 85 C |
+  |---|---|---|---|
+  | skew of the mid-level crossings, before | 142 ps | 140 ps | 137 ps |
+  | common-mode move of the two ends, before | 89 mV | 36 mV | 124 mV |
+  | DAC level after the falling edge, before | 0.75 ns | 1.24 ns | 0.53 ns |
+  | skew, after | 23 ps | 73 ps | 11 ps |
+  | common-mode move, after | 34 mV | 27 mV | 26 mV |
+  | DAC level, after | 0.57 ns | 0.97 ns | 0.38 ns |
+
+  The figures come from `signoff sim signoff/ocadel.toml quantizer --corner
+  tt,slow,fast --schematic` before and after the change.
+- **Rfast segments too long to draw.** The kit's rsil PCell draws at most 1 mm,
+  and the 10 kHz legs had four segments of 4466 um a side. Each quarter of a
+  10 kHz leg is now five segments of 893.2 um, which keeps the leg's length and
+  adds 16 resistors to the whole DAC. One 992.4 um segment drawn alone extracts
+  in Magic as one rsil of 992.4 um (`signoff extract` on a one-device cell), and
+  its body becomes a floating node of 132 fF that touches the terminals through
+  20 aF.
+- **Cff steps would not keep their ratios once drawn.** Each bank had a base and
+  seven thermometer legs of different sizes. It is now built from equal square
+  units of cnom / 1.413 / 29, with 29 at the base and 3, 3, 3, 4, 4, 4 and 5 in
+  the legs, which holds every code within 0.7% of cnom x 1.096^code / 1.413.
+  `layout/core.py` reads cff1, cff0, the segment lengths and the unit counts from
+  `circuits/dac_fast.spice`, so a new calculator run needs no edit of the layout.
+
+### Layout
+
+The core is drawn by `layout/core.py` (`make layout`) with the kit's PCells and
+written to `build/gds/core.gds`. It measures 913 x 171 um (0.156 mm2). The 48
+rsil segments of Rfast lie across the top, the P and N segments of each mode in
+alternate rows. Below them, each leg's switches sit under its Cff bank, next to
+the resistor ends, and the gates and the logic follow to the right with the
+decoupling capacitors above them. Every other net joins on a Metal3 track of the
+channel at the bottom. `scripts/plot_layout.py` draws the picture below.
+
+![core layout](core_layout.png)
+
+The StrongARM is drawn mirror-symmetric about the middle of its NMOS row, with
+half of its PMOS on either side. The input pair is four 1 um halves in ABBA order
+between shorted dummies, and the tail is two halves at the ends. Its inner nodes
+and inputs rise to their own tracks above the row, with VSS shields between the
+pairs. The two nodes of a pair run side by side and swap tracks at the axis, so
+that each sees what its mirror image sees. The extracted wiring of XN and XP, and
+of OUTN and OUTP, then agrees within 0.03 fF.
+
+| `signoff run signoff/core.toml -j 2`, extracted | tt, 0 C | tt, 85 C | slow, 0 C | slow, 85 C | fast, 0 C | fast, 85 C |
+|---|---|---|---|---|---|---|
+| resolve 1 mV (limit 5 ns) | 2.25 ns | 1.91 ns | 4.41 ns | 3.22 ns | 1.42 ns | 1.32 ns |
+| DAC level after the falling edge | 1.12 ns | 1.11 ns | 1.96 ns | 1.85 ns | 0.74 ns | 0.75 ns |
+| skew of the reference ends | 29 ps | 24 ps | 167 ps | 114 ps | 21 ps | 18 ps |
+| common-mode move of the reference ends | 32 mV | 28 mV | 43 mV | 37 mV | 36 mV | 30 mV |
+
+- **Extracted comparator decided 1 mV the wrong way.** With every net on the
+  shared channel and the pair in a plain ABBA row, XN carried 25.8 fF of wiring
+  against 23.8 fF on XP, and CK coupled 7.2 fF into XN against 2.7 fF into XP.
+  The extracted core then missed two decisions at tt. Balancing only the total
+  capacitance of each pair, with the pairs on their own tracks and the shorter
+  track run on, left an offset of +1.5 mV at slow, 0 C, because a node's rises
+  still ran beside different neighbours than its partner's. Drawing the whole
+  comparator as a mirror image about one axis, with the pair tracks swapped at
+  that axis, brings the offset to -0.1 mV at slow, 0 C and -0.3 mV at fast, 85 C,
+  against +0.1 mV on the schematic at slow. The offsets come from a scratch deck
+  that ramps the input from -4 to +4 mV over 40 clocks, run on the schematic and
+  on the extracted core with `signoff sim`. That deck is not kept in the project.
+- **Extracted core too slow.** The first drawn core that decided correctly
+  resolved 1 mV in 3.9 ns at tt, and its DAC level came 1.75 ns after the falling
+  edge. With the floorplan below it still took 5.1 ns at slow, 0 C. Minimum devices drove 25 to 45 fF of wiring each, much of it to a
+  neighbour that swings the other way (CK and CKB, S1 and S2, QI and QB). The
+  resistor ends and Cff plates also crossed the whole block. The legs now sit
+  under their banks next to the resistor ends, the tracks are 1 um apart, and
+  the clock driver (6/3 um), the comparator's latch pair (3 um), the SR latch
+  (inverters 1.2/0.6 um, NOR gates 2.4/1.2 um, output 4/2 um) and the flop's
+  master output and slave gate (2.4/1.2 um) are larger. On the schematic this
+  costs 0.4 ns of resolve time at slow (1.92 ns).
+- **B and BB apart by 270 ps in the extracted core.** BB comes one inverter after
+  B, and that inverter drove 34 fF of wiring on S2, so the two legs' gate lines
+  turned on 230 ps apart at slow, 0 C. A 4.8/2.4 um inverter brings the skew of
+  the reference ends there from 300 ps to 167 ps.
 
 ## OTA and integrators
 
