@@ -101,10 +101,25 @@ of OUTN and OUTP, then agrees within 0.03 fF.
 
 | `signoff run signoff/core.toml -j 2`, extracted | tt, 0 C | tt, 85 C | slow, 0 C | slow, 85 C | fast, 0 C | fast, 85 C |
 |---|---|---|---|---|---|---|
-| resolve 1 mV (limit 5 ns) | 2.25 ns | 1.91 ns | 4.41 ns | 3.22 ns | 1.42 ns | 1.32 ns |
-| DAC level after the falling edge | 1.12 ns | 1.11 ns | 1.96 ns | 1.85 ns | 0.74 ns | 0.75 ns |
-| skew of the reference ends | 29 ps | 24 ps | 167 ps | 114 ps | 21 ps | 18 ps |
-| common-mode move of the reference ends | 32 mV | 28 mV | 43 mV | 37 mV | 36 mV | 30 mV |
+| resolve 1 mV (limit 5 ns) | 2.17 ns | 1.84 ns | 4.27 ns | 3.10 ns | 1.37 ns | 1.28 ns |
+| DAC level after the falling edge | 1.00 ns | 0.99 ns | 1.76 ns | 1.65 ns | 0.66 ns | 0.67 ns |
+| skew of the reference ends | 27 ps | 22 ps | 156 ps | 104 ps | 20 ps | 17 ps |
+| common-mode move of the reference ends | 32 mV | 27 mV | 42 mV | 34 mV | 36 mV | 29 mV |
+
+That run passes DRC, LVS and the quantizer row and catches the planted layout
+fault. The extracted netlist holds the schematic's 48 rsil segments and 220 Cff
+units with the two decoupling capacitors, and 345 transistors against the
+schematic's 161, because Magic writes each finger of a multi-finger device, each
+half of the input pair and tail, and the two dummies as devices of their own.
+
+The `impulse` and `pulses` benches do not run on the extracted core yet. Their
+deck probes `xcorea.xdac.xp1.r3` and `xcorea.xdac.xp1.ref` and sets
+`xcorea.xff.s1` to `s3` by `.ic`. In the extracted netlist these nets are named
+`xdac_xp1_r3`, `xdac_xp1_ref` and `xff_s1` inside the flat core. `signoff`
+renames such probes only in plain decks, so ngspice ignores the `.ic` lines with a
+warning and stops on the probes (`signoff sim signoff/ocadel.toml impulse
+--corner tt --at mode=1`). The nets between the Rfast quarters are labelled in
+the layout, so that they keep their names in the extraction.
 
 - **Extracted comparator decided 1 mV the wrong way.** With every net on the
   shared channel and the pair in a plain ABBA row, XN carried 25.8 fF of wiring
@@ -120,18 +135,21 @@ of OUTN and OUTP, then agrees within 0.03 fF.
   on the extracted core with `signoff sim`. That deck is not kept in the project.
 - **Extracted core too slow.** The first drawn core that decided correctly
   resolved 1 mV in 3.9 ns at tt, and its DAC level came 1.75 ns after the falling
-  edge. With the floorplan below it still took 5.1 ns at slow, 0 C. Minimum devices drove 25 to 45 fF of wiring each, much of it to a
-  neighbour that swings the other way (CK and CKB, S1 and S2, QI and QB). The
-  resistor ends and Cff plates also crossed the whole block. The legs now sit
-  under their banks next to the resistor ends, the tracks are 1 um apart, and
-  the clock driver (6/3 um), the comparator's latch pair (3 um), the SR latch
-  (inverters 1.2/0.6 um, NOR gates 2.4/1.2 um, output 4/2 um) and the flop's
-  master output and slave gate (2.4/1.2 um) are larger. On the schematic this
-  costs 0.4 ns of resolve time at slow (1.92 ns).
+  edge. Minimum devices drove 25 to 45 fF of wiring each, much of it to a
+  neighbour that swings the other way (CK and CKB, S1 and S2, QI and QB), and the
+  resistor ends and Cff plates crossed the whole block. With each leg's switches
+  under its bank next to the resistor ends and the tracks 1 um apart, it still
+  took 5.1 ns at slow, 0 C. The supply tracks now run under the signal tracks, at
+  the bottom of the channel. The clock driver (6/3 um), the comparator's latch
+  pair (3 um), the SR latch (inverters 1.2/0.6 um, NOR gates 2.4/1.2 um, output
+  4/2 um) and the flop's master output and slave gate (2.4/1.2 um) are larger.
+  The extracted core then resolves in 4.27 ns at slow, 0 C. On the schematic the
+  larger devices cost 0.4 ns there (1.92 ns against 1.49 ns).
 - **B and BB apart by 270 ps in the extracted core.** BB comes one inverter after
   B, and that inverter drove 34 fF of wiring on S2, so the two legs' gate lines
   turned on 230 ps apart at slow, 0 C. A 4.8/2.4 um inverter brings the skew of
-  the reference ends there from 300 ps to 167 ps.
+  the reference ends there from 300 ps to about 160 ps. The rest comes from the
+  wiring of B, BB and the gate lines, which the schematic does not see.
 
 ## OTA and integrators
 
