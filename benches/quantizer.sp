@@ -17,7 +17,7 @@ CREFN vrefn 0 100p
 * 40 kHz mode at 10.24 MHz
 VMODE mode 0 {vdd}
 
-* Trim code 4 on the thermometer lines, each through the output resistance of a
+* Trim code 4 on the thermometer lines, each through about the output resistance of a
 * minimum decoder gate, so that the core is the only block in the deck.
 VTH1 th1_src 0 {vdd}
 VTH2 th2_src 0 {vdd}

@@ -78,7 +78,7 @@ XR5 M4 B VSS rsil w=0.5u l={seg}
 * ss, 1.08 V, 0 C and 0.5 V at ff, 1.32 V, where the PMOS keeps about 0.3 V. The PMOS is
 * 1.25 times the NMOS, which splits that spread between the slow and fast corners.
 .subckt dac_fast_switch HI HIB LO LOB REF VREFP VREFN VDDA VSS
-XMHN VREFP HI REF VSS sg13_lv_nmos w=40u l=0.13u ng=8 ; 5 um fingers, the level within 1.15 ns at slow
+XMHN VREFP HI REF VSS sg13_lv_nmos w=40u l=0.13u ng=8 ; 5 um fingers, the level within 1.0 ns at slow
 XMHP VREFP HIB REF VDDA sg13_lv_pmos w=50u l=0.13u ng=10
 XMLN VREFN LO REF VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XMLP VREFN LOB REF VDDA sg13_lv_pmos w=50u l=0.13u ng=10

@@ -13,7 +13,7 @@ XMNR R RB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XG1 R QB QI VDDA VSS sr_latch_nor2
 XG2 S QI QB VDDA VSS sr_latch_nor2
 
-* buffer the output pin
+* buffer the output pin, the flop's input and about 12 fF of drawn wiring
 XMP Q QB VDDA VDDA sg13_lv_pmos w=4u l=0.13u
 XMN Q QB VSS VSS sg13_lv_nmos w=2u l=0.13u
 .ends sr_latch

@@ -2,7 +2,8 @@
 .subckt strongarm INP INN CK OUTP OUTN VDDA VSS
 
 * Keep the input pair and tail small and at minimum length. 2 um resolves 1 mV in
-* 1.5 ns at ss, 1.08 V, 0 C and kicks the inputs by 0.5 to 2.3 mV through 300 Ohm.
+* 1.9 ns at ss, 1.08 V, 0 C (4.3 ns drawn) and kicks the inputs by 0.4 to 1.9 mV
+* through 300 Ohm.
 XM0 TAIL CK VSS VSS sg13_lv_nmos w=2u l=0.13u
 XM1 XN INP TAIL VSS sg13_lv_nmos w=2u l=0.13u
 XM2 XP INN TAIL VSS sg13_lv_nmos w=2u l=0.13u
