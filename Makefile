@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 SIGNOFF ?= signoff
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all setup build gmid layout signoff check pytest pulses clean
+.PHONY: all setup build gmid layout extracted signoff check pytest pulses clean
 
 all: build signoff
 
@@ -28,8 +28,14 @@ pytest: setup
 layout:
 	$(PYTHON_EXE) layout/core.py
 
+# Merge the extracted core's parallel fingers and MIM units into instances with m,
+# because the closed-loop benches spend their time in device evaluation.
+extracted: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) -m ocadel.netlist build/extracted/core.spice build/extracted/core_merged.spice
+
 # the whole sign-off; its last line is the verdict
-signoff: build layout
+signoff: build extracted
 	status=0; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
 	$(SIGNOFF) run signoff/ocadel.toml || status=1; \
@@ -38,7 +44,7 @@ signoff: build layout
 check: build pytest signoff
 
 # feedback pulses of each mode for the loop coefficient calculator
-pulses: build
+pulses: build extracted
 	$(SIGNOFF) sim benches/design.toml pulses --corner tt
 	$(PYTHON) -m ocadel.loop_cli measured \
 	    1=build/signoff/ocadel-design.sim.pulses/spec/pulses/tt/pulses_mode1.csv \
