@@ -1,9 +1,9 @@
 trim search on both integrators
-.param mode=1 segment=5 stepdiv=50
-.csparam stepdiv={stepdiv}
-.csparam period={mode > 0.5 ? 97.65625n : 390.625n}
+.param mode=1 trim_code=4
 .param period={mode > 0.5 ? 97.65625n : 390.625n}
-.param span={segment * period}
+.param t0={trim_code - 2 * floor(trim_code / 2)}
+.param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param t2={floor(trim_code / 4)}
 .option method=gear reltol=1e-3
 
 * supplies and references
@@ -24,20 +24,20 @@ VVCM vcm_src 0 0.6
 RVCM vcm_src vcm 100
 CVCM vcm 0 100p
 
-* mode pin, and the trim code counting up one step a segment after a first
-* segment that lets the bias and common-mode loops settle
+* Mode and trim pins. The search runs in one transient that stops at the end of
+* each segment, and sets the next code on VT0..VT2 with alter before it resumes.
 VMODE mode_src 0 {mode * vdd}
 RMODE mode_src mode 1k
-VT0 t0_src 0 pulse(0 {vdd} {2 * span} 0.2n 0.2n {span - 0.2n} {2 * span})
+VT0 t0_src 0 {t0 * vdd}
 RT0 t0_src t0 1k
-VT1 t1_src 0 pulse(0 {vdd} {3 * span} 0.2n 0.2n {2 * span - 0.2n} {4 * span})
+VT1 t1_src 0 {t1 * vdd}
 RT1 t1_src t1 1k
-VT2 t2_src 0 pulse(0 {vdd} {5 * span} 0.2n 0.2n {4 * span - 0.2n} {8 * span})
+VT2 t2_src 0 {t2 * vdd}
 RT2 t2_src t2 1k
 
 * The DAC and both inputs change sign at every segment boundary, so nothing ramps
 * away whatever the coefficients are. A falling clock edge at each boundary takes
-* the new D, and the rising edge comes late in the segment, clear of the windows.
+* the new D, and the rising edge comes just before it, clear of the windows.
 * The clock starts high, so the flip-flop's slave holds its starting state.
 RCLK clk_src clk 50
 RD d_src d 1k
@@ -63,12 +63,10 @@ CBS bs 0 100f
 .include circuits/int1.spice
 .include circuits/int2.spice
 
+* The transient, its stops and the data files are commanded by the bench runner.
 .control
 set num_threads=1
+set noaskquit
 save v(x1p) v(x1n) v(x2p) v(x2n)
-let tstep = period / (stepdiv / 2.5)
-let tstop = 45 * period
-tran $&tstep $&tstop 0 $&tstep
-wrdata trim.dat v(x1p)-v(x1n) v(x2p)-v(x2n)
 .endc
 .end

@@ -2,8 +2,10 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -135,8 +137,29 @@ def sample(time, wave, instants):
 
 # trim search
 
-TRIM_SEGMENT = 5
+@dataclass(frozen=True)
+class TrimPlan:
+    """Timing of one code's segment, in periods of the mode being trimmed."""
+    settle: float
+    segment: float
+    step_at: float
+    before: tuple
+    after: tuple
+    clock_at: float
+
+
+# Each integrator settles with the same time constants in seconds in both modes, and
+# the second one's slow tail (about 50 ns at ss, 1.08 V, 85 C) needs 380 ns after the
+# DAC edge and 210 ns after the input step for 0.3%, so the 40 kHz segment is eight
+# periods long and the 10 kHz one four.
+TRIM_PLANS = {
+    1: TrimPlan(settle=2, segment=8, step_at=4.75, before=(3.9, 4.7), after=(6.9, 7.8), clock_at=7.85),
+    0: TrimPlan(settle=1, segment=4, step_at=2.25, before=(1.5, 2.2), after=(3.0, 3.85), clock_at=3.9),
+}
+TRIM_FIRST_CODE = 4
 TRIM_STEP_FS = 0.3
+TRIM_STEP_DIVIDERS = (10, 10.2, 10.6)
+TRIM_SENTINEL = "trim-search-ready"
 
 
 def step_pwl(changes, edge):
@@ -147,30 +170,36 @@ def step_pwl(changes, edge):
     return " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
 
 
-def trim_drive(sim, period):
-    """Write the trim deck's D and input waveforms, which change sign every segment.
+def trim_bounds(plan, period):
+    """Start of each code's segment, for as many segments as there are codes."""
+    return [(plan.settle + k * plan.segment) * period for k in range(measure.TRIM_CODES)]
 
-    Segment 0 settles; code k runs in segment k + 1. The DAC level of segment
-    k is -1 for even k, and each input sits at that level times 0.7 in the
-    first half of the segment and 1.3 in the second.
+
+def trim_drive(sim, plan, period):
+    """Write the clock, D and input waveforms of the trim deck for every segment.
+
+    The DAC level is -1 while settling and changes sign at each segment
+    boundary on the falling clock edge. Each input sits at that level times
+    0.7 until step_at and at 1.3 after it. The clock rises shortly before each
+    boundary, after the windows.
     """
-    span = TRIM_SEGMENT * period
-    count = measure.TRIM_CODES + 1
-    level = [1.0 if k % 2 else -1.0 for k in range(count)]
-    inputs, drive = [], [(0.0, 0.0)]
-    for k in range(count):
-        inputs += [(k * span, level[k] * (1 - TRIM_STEP_FS)), ((k + 0.5) * span, level[k] * (1 + TRIM_STEP_FS))]
-        if k + 1 < count:
-            # D takes the next segment's level at mid-segment, for the falling edge at the boundary
-            drive.append(((k + 0.5) * span, sim.vdd if level[k + 1] > 0 else 0.0))
     edge = EDGE_NS * 1e-9
+    starts = [0.0] + trim_bounds(plan, period)
+    steps = [0.5 * plan.settle * period] + [start + plan.step_at * period for start in starts[1:]]
+    level = [1.0 if k % 2 else -1.0 for k in range(len(starts))]
+    inputs, drive, clock = [], [(0.0, 0.0)], [(0.0, sim.vdd)]
+    for k, (start, step) in enumerate(zip(starts, steps)):
+        inputs += [(start, level[k] * (1 - TRIM_STEP_FS)), (step, level[k] * (1 + TRIM_STEP_FS))]
+        length = plan.settle if k == 0 else plan.segment
+        rise = length - (0.6 if k == 0 else plan.segment - plan.clock_at)
+        clock += [(start + edge, 0.0), (start + rise * period, sim.vdd)]
+        if k + 1 < len(starts):
+            # D takes the next level at the input step, well before the falling edge
+            drive.append((step, sim.vdd if level[k + 1] > 0 else 0.0))
 
     def scaled(offset, gain):
         return step_pwl([(t, offset + gain * u) for t, u in inputs], edge)
 
-    clock = [(0.0, sim.vdd)]
-    for k in range(count + 1):
-        clock += [(k * span + edge, 0.0), ((k + 0.9) * span, sim.vdd)]
     lines = ["* trim search drive",
              f"VCLK clk_src 0 pwl({step_pwl(clock, edge)})",
              f"VD d_src 0 pwl({step_pwl(drive, edge)})",
@@ -182,45 +211,128 @@ def trim_drive(sim, period):
     (sim.folder / "trim_drive.spice").write_text("\n".join(lines) + "\n")
 
 
-def trim_search(sim, mode=1):
-    """Measure each integrator's effective RC at every code and choose the code.
+class Session:
+    """ngspice in pipe mode, answering one batch of commands at a time."""
 
-    The trim deck steps the code once a segment of five periods, after one
-    segment of settling. The DAC and
-    both inputs change sign at each segment boundary, and each input moves by
-    0.6 FS (int1) or 0.18 V (int2) in the middle of the segment; the change of
-    the output's slope there gives the effective RC.
-    """
-    period = MODES[mode].period_s
-    trim_drive(sim, period)
-    sim.run("trim", f"trim_mode{mode}", {"mode": mode})
+    def __init__(self, sim, deck, tag):
+        self.sim, self.tag, self.text = sim, tag, []
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=sim.folder, env=dict(sim.environ),
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+
+    def send(self, *commands):
+        """Run the commands and return what ngspice printed; an error raises BenchError."""
+        for command in commands + (f"echo {TRIM_SENTINEL}",):
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+        answer = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise BenchError(f"ngspice ended during the trim search; see {self.tag}.log")
+            if line.strip() == TRIM_SENTINEL:
+                break
+            answer.append(line)
+        answer = "".join(answer)
+        self.text.append(answer)
+        # ngspice reports a stop with a doAnalyses line, which at the first stop can
+        # name a convergence failure that did not happen
+        checked = re.sub(r"condition met: stop .*\n(?:\s*\n)*(?:doAnalyses: .*\n)?", "", answer)
+        failure = ERROR_PATTERNS.search(checked)
+        if failure:
+            stuck = re.search(r"Timestep too small; time = (\S+)", answer)
+            self.close()
+            raise BenchError(f"ngspice failed in the trim search ({failure.group(0)}); see {self.tag}.log",
+                             float(stuck.group(1).rstrip(",")) if stuck else None)
+        return answer
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+        self.process.wait()
+        self.process.stdout.close()
+        (self.sim.folder / f"{self.tag}.log").write_text("".join(self.text))
+
+
+def vt_commands(sim, code):
+    """alter commands that set the trim pins to a code."""
+    return [f"alter vt{bit} dc = {sim.vdd * ((code >> bit) & 1):.4f}" for bit in range(3)]
+
+
+def segment_ratios(sim, plan, period, start):
+    """Both integrators' effective RC over nominal, from the segment that starts at `start`."""
     time, waves = sim.table("trim.dat")
-    nominal_first = FULL_SCALE_V * period / STATE1_V
-    nominal_second = period * STATE1_V / STATE2_V
-    first, second = [], []
-    for code in range(measure.TRIM_CODES):
-        start = (code + 1) * TRIM_SEGMENT * period
-        # the windows open several settling time constants after the DAC edge and the step
-        before = (start + 1.4 * period, start + 2.4 * period)
-        after = (start + 3.3 * period, start + 4.4 * period)
-        first.append(measure.step_rc(time, waves[:, 0], 0.8 * TRIM_STEP_FS, before, after) / nominal_first)
-        second.append(measure.step_rc(time, waves[:, 1], 0.6 * TRIM_STEP_FS, before, after) / nominal_second)
-    first, second = np.array(first), np.array(second)
-    code, residual = measure.choose_trim(first, second)
-    log(f"mode {mode} RC ratios, first integrator: {np.array2string(first, precision=4)}")
-    log(f"mode {mode} RC ratios, second integrator: {np.array2string(second, precision=4)}")
-    log(f"chosen code {code}, residual {100 * residual:.2f}%")
-    return code, residual, first, second
+    if time[-1] < start + plan.after[1] * period:
+        raise BenchError(f"the trim transient stopped at {time[-1]:.4g} s, before the segment at {start:.4g} s ended")
+    before = (start + plan.before[0] * period, start + plan.before[1] * period)
+    after = (start + plan.after[0] * period, start + plan.after[1] * period)
+    first = measure.step_rc(time, waves[:, 0], 0.8 * TRIM_STEP_FS, before, after)
+    second = measure.step_rc(time, waves[:, 1], 0.6 * TRIM_STEP_FS, before, after)
+    return (first / (FULL_SCALE_V * period / STATE1_V), second / (period * STATE1_V / STATE2_V))
+
+
+def trim_search(sim, mode, sweep=False):
+    """Measure the integrators' effective RC, one code a segment, and choose the code.
+
+    The search runs in one transient. At the end of each segment it stops,
+    measures that code, and sets the code of the next segment, which
+    measure.next_trim_code picks; with sweep it measures every code in turn.
+    After 'timestep too small' the whole search runs again with a finer step
+    limit, as Simulation.run does.
+    """
+    plan, period = TRIM_PLANS[mode], MODES[mode].period_s
+    bounds = trim_bounds(plan, period)
+    trim_drive(sim, plan, period)
+    tag = f"trim_mode{mode}"
+    for attempt, divider in enumerate(TRIM_STEP_DIVIDERS):
+        code = 0 if sweep else TRIM_FIRST_CODE
+        deck = sim.deck("trim", tag, {"mode": mode, "trim_code": code})
+        log(f"searching in mode {mode} at {sim.corner}" + (f", step limit T/{divider:.1f}" if attempt else ""))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        session = Session(sim, deck, tag)
+        ratios = {}
+        try:
+            tstep = period / divider
+            session.send(f"stop when time > {bounds[1]:.9e}",
+                         f"tran {tstep:.6e} {bounds[-1] + plan.segment * period:.9e} 0 {tstep:.6e}")
+            for index, start in enumerate(bounds):
+                session.send("wrdata trim.dat v(x1p)-v(x1n) v(x2p)-v(x2n)")
+                ratios[code] = segment_ratios(sim, plan, period, start)
+                log(f"ratio mode={mode} code={code} first={ratios[code][0]:.5f} second={ratios[code][1]:.5f}")
+                code = (index + 1 if index + 1 < measure.TRIM_CODES else None) if sweep else measure.next_trim_code(ratios)
+                if code is None:
+                    break
+                ending = bounds[index + 2] if index + 2 < len(bounds) else bounds[-1] + plan.segment * period
+                session.send(*vt_commands(sim, code), "delete all", f"stop when time > {ending:.9e}", "resume")
+            session.close()
+        except BenchError as error:
+            session.close()
+            stuck = error.args[1] if len(error.args) > 1 else None
+            if stuck is not None and attempt + 1 < len(TRIM_STEP_DIVIDERS):
+                log(f"ngspice stopped with 'timestep too small' at {stuck:.4g} s; retrying")
+                continue
+            raise BenchError(error.args[0]) from None
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
+        chosen, residual = measure.choose_trim(ratios)
+        log(f"mode {mode}: code {chosen}, residual {100 * residual:.2f}%, {len(ratios)} codes measured "
+            f"in {seconds:.1f} CPU seconds")
+        return chosen, residual, ratios
+    raise BenchError(f"the trim search failed in mode {mode}")
 
 
 def bench_trim(sim):
-    code, residual, _, _ = trim_search(sim, mode=1)
-    _, _, first, second = trim_search(sim, mode=0)
-    other = max(abs(first[code] - 1), abs(second[code] - 1))
-    print(f"trim_code = {code}")
-    print(f"residual_pct = {100 * max(residual, other):.3f}")
-    print(f"residual_40k_pct = {100 * residual:.3f}")
-    print(f"residual_10k_pct = {100 * other:.3f}")
+    sweep = bool(sim.parameter("sweep", 0))
+    results = {mode: trim_search(sim, mode, sweep) for mode in (1, 0)}
+    for mode, name in ((1, "40k"), (0, "10k")):
+        print(f"trim_code_{name} = {results[mode][0]}")
+        print(f"residual_{name}_pct = {100 * results[mode][1]:.3f}")
+    print(f"residual_pct = {100 * max(result[1] for result in results.values()):.3f}")
 
 
 # loop impulse response
@@ -277,7 +389,7 @@ def drive_copies(sim, bits, other, period, params):
 def bench_impulse(sim):
     mode = int(sim.parameter("mode"))
     period = MODES[mode].period_s
-    code, residual, _, _ = trim_search(sim, mode=1)
+    code, _, _ = trim_search(sim, mode)
     # the copies start with empty integrators and the DAC at -1, so y starts at zero
     bits, ideal_inputs = measure.ideal_loop_bits(IMPULSE_CLOCKS, x2_start=-0.875)
     swapped = bits.copy()
@@ -311,12 +423,14 @@ def bench_pulses(sim):
     integrators that it passes: a first-order lag fitted to the states' own
     response (int1 to the slow pulse, int2 to its three inputs).
     """
-    code, residual, _, _ = trim_search(sim, mode=1)
     bits, _ = measure.ideal_loop_bits(IMPULSE_CLOCKS, x2_start=-0.875)
     flipped = bits.copy()
     flipped[FLIP_AT] = 1 - flipped[FLIP_AT]
+    codes = {}
     for mode in (1, 0):
         period = MODES[mode].period_s
+        code, _, _ = trim_search(sim, mode)
+        codes[mode] = code
         params = {"mode": mode, "trim_code": code, "clocks": FLIP_AT + 4}
         clock_drive(sim, period, FLIP_AT + 4, start_high=True)
         drive = drive_copies(sim, bits, flipped, period, params)
@@ -353,7 +467,8 @@ def bench_pulses(sim):
         rows += [f"{t:.4f},{a:.6f},{b:.6f},{c:.6f}"
                  for t, a, b, c in zip(grid, pulses["slow"], pulses["fast_r"], pulses["fast_c"])]
         (sim.folder / f"pulses_mode{mode}.csv").write_text("\n".join(rows) + "\n")
-    print(f"trim_code = {code}")
+    print(f"trim_code_40k = {codes[1]}")
+    print(f"trim_code_10k = {codes[0]}")
 
 
 # DC and start-up
@@ -375,7 +490,7 @@ def bench_dc(sim):
     vin = sim.parameter("vin")
     mode = int(sim.parameter("mode", 1))
     period = MODES[mode].period_s
-    code, residual, _, _ = trim_search(sim, mode=1)
+    code, _, _ = trim_search(sim, mode)
     count = DC_SETTLE + measure.DC_WINDOW
     clock_drive(sim, period, count)
     sim.run("dc", f"dc_vin{vin:+.2f}", {"mode": mode, "vin": vin, "trim_code": code, "clocks": count})
@@ -410,7 +525,7 @@ SINE_AMPLITUDE = 10 ** (-6 / 20)
 def bench_sine(sim):
     mode = int(sim.parameter("mode"))
     period = MODES[mode].period_s
-    code, residual, _, _ = trim_search(sim, mode=1)
+    code, _, _ = trim_search(sim, mode)
     count = SINE_SETTLE + SINE_FILL + SINE_PERIOD
     frequency = MODES[mode].bandwidth_hz
     clock_drive(sim, period, count)

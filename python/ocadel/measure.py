@@ -226,28 +226,62 @@ def sine_error(bits, amplitude, cycles_per_clock, phase, first_output, max_delay
 
 # trim choice
 
-TRIM_STEP = 1.096
+TRIM_STEP = 1.104
 TRIM_CODES = 8
 
 
-def choose_trim(ratios_first, ratios_second):
-    """Return (code, residual) for the code whose worse integrator is closest to nominal RC.
-
-    ratios_* hold each integrator's effective RC over its nominal, one per
-    code 0..7. The residual is the worse integrator's |ratio - 1|.
-    """
-    first = _finite("first integrator RC ratios", ratios_first, TRIM_CODES)
-    second = _finite("second integrator RC ratios", ratios_second, TRIM_CODES)
-    if first.size != TRIM_CODES or second.size != TRIM_CODES:
-        raise MeasurementError(f"expected {TRIM_CODES} ratios per integrator")
-    if np.any(first <= 0) or np.any(second <= 0):
-        raise MeasurementError("an RC ratio is not positive")
-    if np.any(np.diff(first) <= 0) or np.any(np.diff(second) <= 0):
+def _trim_table(ratios):
+    """Check a mapping of code to (first, second) RC ratios and return it sorted by code."""
+    if not ratios:
+        raise MeasurementError("no trim code was measured")
+    table = {}
+    for code, pair in sorted(ratios.items()):
+        if not (isinstance(code, (int, np.integer)) and 0 <= code < TRIM_CODES):
+            raise MeasurementError(f"trim code {code!r} is outside 0..{TRIM_CODES - 1}")
+        pair = _finite(f"RC ratios of code {code}", pair, 2)
+        if pair.size != 2 or np.any(pair <= 0):
+            raise MeasurementError(f"code {code} needs two positive RC ratios, got {pair}")
+        table[int(code)] = pair
+    values = np.array(list(table.values()))
+    if np.any(np.diff(values, axis=0) <= 0):
         raise MeasurementError("RC must grow with the code; the bank or its decoder is broken")
-    worst = np.maximum(np.abs(np.log(first)), np.abs(np.log(second)))
-    code = int(np.argmin(worst))
-    residual = max(abs(first[code] - 1.0), abs(second[code] - 1.0))
-    return code, float(residual)
+    return table
+
+
+def choose_trim(ratios):
+    """Return (code, residual) of the measured code whose worse integrator is closest to nominal RC.
+
+    ratios maps each measured code to the two integrators' effective RC over
+    nominal. The residual is the worse integrator's |ratio - 1|.
+    """
+    table = _trim_table(ratios)
+    code = min(table, key=lambda k: np.max(np.abs(np.log(table[k]))))
+    return code, float(np.max(np.abs(table[code] - 1.0)))
+
+
+def next_trim_code(ratios, step=TRIM_STEP):
+    """Return the next code that the search must measure, or None once the best code is known.
+
+    Both ratios grow with the code, so a neighbour of the best measured code
+    is worse without being measured when the integrator that sets the best
+    code's residual lies on that neighbour's side of nominal. Far from
+    nominal, the search jumps by the number of steps that the ratios predict.
+    """
+    table = _trim_table(ratios)
+    best, _ = choose_trim(table)
+    logs = np.log(table[best])
+    worst = np.max(np.abs(logs))
+    wanted = []
+    if best + 1 < TRIM_CODES and best + 1 not in table and logs.max() < worst:
+        wanted.append(best + 1)
+    if best > 0 and best - 1 not in table and -logs.min() < worst:
+        wanted.append(best - 1)
+    if not wanted:
+        return None
+    jump = int(np.clip(best - np.round(np.mean(logs) / np.log(step)), 0, TRIM_CODES - 1))
+    if jump not in table and (jump > best) == (wanted[0] > best):
+        return jump
+    return wanted[0]
 
 
 def step_rc(time, output, step_v, before, after):

@@ -174,31 +174,91 @@ def test_sine_error_rejects_start_inside_fill():
         measure.sine_error(bits, *TONE, first_output=1)
 
 
+def bank(multiplier, spread=1.0, step=measure.TRIM_STEP):
+    """Both integrators' ratios at every code for a corner whose RC is `multiplier` times code 0's."""
+    return {k: (multiplier * step**k, multiplier * spread * step**k) for k in range(8)}
+
+
 def test_choose_trim_known_answer():
-    ratios = 1.03 * measure.TRIM_STEP ** (np.arange(8) - 3)
-    code, residual = measure.choose_trim(ratios, ratios)
+    ratios = {k: (1.03 * measure.TRIM_STEP ** (k - 3),) * 2 for k in range(8)}
+    code, residual = measure.choose_trim(ratios)
     assert code == 3 and residual == pytest.approx(0.03)
 
 
 def test_choose_trim_takes_the_worse_integrator_in_either_order():
     steps = measure.TRIM_STEP ** (np.arange(8) - 4)
-    first = 0.99 * steps
-    second = 1.08 * steps
-    assert measure.choose_trim(first, second) == measure.choose_trim(second, first)
-    code, residual = measure.choose_trim(first, second)
+    first = {k: (0.99 * steps[k], 1.08 * steps[k]) for k in range(8)}
+    second = {k: (1.08 * steps[k], 0.99 * steps[k]) for k in range(8)}
+    assert measure.choose_trim(first) == measure.choose_trim(second)
+    code, residual = measure.choose_trim(first)
     # code 4 leaves 8% on the second, code 3 leaves 9.7% on the first
     assert code == 4
     assert residual == pytest.approx(0.08)
 
 
+def test_choose_trim_among_some_codes():
+    ratios = {k: v for k, v in bank(0.75).items() if k in (2, 7)}
+    assert measure.choose_trim(ratios)[0] == 2
+    ratios = {k: v for k, v in bank(0.75).items() if k in (2, 3)}
+    assert measure.choose_trim(ratios)[0] == 3
+
+
 def test_choose_trim_rejects_bad_banks():
     steps = measure.TRIM_STEP ** np.arange(8)
     with pytest.raises(MeasurementError, match="grow"):
-        measure.choose_trim(steps[::-1], steps)
+        measure.choose_trim({k: (steps[7 - k], steps[k]) for k in range(8)})
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.choose_trim({8: (1.0, 1.0)})
     with pytest.raises(MeasurementError):
-        measure.choose_trim(steps[:7], steps[:7])
+        measure.choose_trim({})
     with pytest.raises(MeasurementError):
-        measure.choose_trim(np.append(steps[:7], np.nan), steps)
+        measure.choose_trim({0: (1.0,)})
+    with pytest.raises(MeasurementError):
+        measure.choose_trim({0: (1.0, np.nan)})
+    with pytest.raises(MeasurementError):
+        measure.choose_trim({0: (1.0, -1.0)})
+
+
+def adaptive(table, step=measure.TRIM_STEP, first=4):
+    """Run the search's choice of codes on a known table; return the measured codes in order."""
+    measured, code = {}, first
+    while code is not None:
+        assert code not in measured and len(measured) < 8
+        measured[code] = table[code]
+        code = measure.next_trim_code(measured, step)
+    return list(measured)
+
+
+@pytest.mark.parametrize("multiplier", np.exp(np.linspace(np.log(0.5), np.log(1.2), 37)))
+@pytest.mark.parametrize("spread", [0.99, 1.0, 1.012])
+def test_next_trim_code_finds_the_sweep_choice(multiplier, spread):
+    table = bank(multiplier, spread)
+    visited = adaptive(table)
+    chosen = measure.choose_trim({k: table[k] for k in visited})
+    assert chosen == measure.choose_trim(table)
+    assert len(visited) <= 4
+
+
+def test_next_trim_code_survives_a_wrong_step():
+    table = bank(0.62)
+    for step in (1.096 / 2 + 0.5, 1.2, 1.02):
+        visited = adaptive(table, step)
+        assert measure.choose_trim({k: table[k] for k in visited}) == measure.choose_trim(table)
+
+
+def test_next_trim_code_skips_only_provably_worse_neighbours():
+    # both above nominal: the code above is worse, the one below must be measured
+    assert measure.next_trim_code({4: (1.03, 1.02)}) == 3
+    assert measure.next_trim_code({3: (0.97, 0.98)}) == 4
+    # the second integrator sets the residual above nominal, so code 5 is worse
+    assert measure.next_trim_code({3: (0.99, 1.02), 4: (1.08, 1.12)}) == 2
+    assert measure.next_trim_code({2: (0.90, 0.93), 3: (0.99, 1.02)}) is None
+    # far below nominal the search jumps by the predicted steps
+    assert measure.next_trim_code({4: (0.73, 0.73)}) == 7
+    assert measure.next_trim_code({4: (1.53, 1.53)}) == 0
+    assert measure.next_trim_code({0: (1.09, 1.10), 4: (1.53, 1.53)}) is None
+    with pytest.raises(MeasurementError):
+        measure.next_trim_code({4: (1.0, np.nan)})
 
 
 def test_step_rc_cancels_a_constant_ramp():
