@@ -16,7 +16,8 @@ XMIN MODEB MODE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * input legs, P side
 * The 40 kHz leg is 30.4 k, 5% under a quarter of 128 k, because finite GBW stretches the
-* effective RC more in that mode; both modes then share one trim code.
+* effective RC more in that mode. Both modes then sit alike in the trim span, though
+* each has its own code.
 XRFASTP1 INP FASTP1 VSS rsil w=0.5u l=563.1u
 XRFASTP2 FASTP1 FASTP2 VSS rsil w=0.5u l=563.1u
 XRFASTP3 FASTP2 FASTP3 VSS rsil w=0.5u l=563.1u
@@ -44,65 +45,70 @@ XRSLOWN4 SLOWN3 SLOWN VSS rsil w=0.5u l=2375.7u
 XSSLOWNN SLOWN MODEB SUMN VSS sg13_lv_nmos w=32u l=0.13u ng=8 ; 1% of 128k at 38 kOhm um, ss
 XSSLOWNP SLOWN MODE SUMN VDDA sg13_lv_pmos w=32u l=0.13u ng=8
 
+* Capacitor bank. The base and seven legs come from scripts/trim_legs.py, which fits
+* the trim bench's ratios at fast_cold and slow_hot (make crossings) and places the
+* eight codes in equal ratio steps of the effective capacitance over that span. The
+* effective capacitance includes the OTA's bandwidth stretch, so run it again
+* whenever the OTA changes.
 
 * capacitor bank, P side
-XCBP SUMP OUTP cap_cmim w=61.77u l=61.77u
-XC1P SUMP LEGP1 cap_cmim w=19.10u l=19.10u
+XCBP SUMP OUTP cap_cmim w=60.45u l=60.45u
+XC1P SUMP LEGP1 cap_cmim w=19.47u l=19.47u
 XS1PN LEGP1 TH1 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS1PP LEGP1 THB1 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS1PH LEGP1 TH1 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC2P SUMP LEGP2 cap_cmim w=20.00u l=20.00u
+XC2P SUMP LEGP2 cap_cmim w=20.41u l=20.41u
 XS2PN LEGP2 TH2 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS2PP LEGP2 THB2 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS2PH LEGP2 TH2 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC3P SUMP LEGP3 cap_cmim w=20.94u l=20.94u
+XC3P SUMP LEGP3 cap_cmim w=21.39u l=21.39u
 XS3PN LEGP3 TH3 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS3PP LEGP3 THB3 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS3PH LEGP3 TH3 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC4P SUMP LEGP4 cap_cmim w=21.92u l=21.92u
+XC4P SUMP LEGP4 cap_cmim w=22.42u l=22.42u
 XS4PN LEGP4 TH4 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS4PP LEGP4 THB4 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS4PH LEGP4 TH4 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC5P SUMP LEGP5 cap_cmim w=22.95u l=22.95u
+XC5P SUMP LEGP5 cap_cmim w=23.50u l=23.50u
 XS5PN LEGP5 TH5 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS5PP LEGP5 THB5 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS5PH LEGP5 TH5 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC6P SUMP LEGP6 cap_cmim w=24.03u l=24.03u
+XC6P SUMP LEGP6 cap_cmim w=24.63u l=24.63u
 XS6PN LEGP6 TH6 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS6PP LEGP6 THB6 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS6PH LEGP6 TH6 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC7P SUMP LEGP7 cap_cmim w=25.16u l=25.16u
+XC7P SUMP LEGP7 cap_cmim w=25.82u l=25.82u
 XS7PN LEGP7 TH7 OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS7PP LEGP7 THB7 OUTP VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS7PH LEGP7 TH7 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
 
 * capacitor bank, N side
-XCBN SUMN OUTN cap_cmim w=61.77u l=61.77u
-XC1N SUMN LEGN1 cap_cmim w=19.10u l=19.10u
+XCBN SUMN OUTN cap_cmim w=60.45u l=60.45u
+XC1N SUMN LEGN1 cap_cmim w=19.47u l=19.47u
 XS1NN LEGN1 TH1 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS1NP LEGN1 THB1 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS1NH LEGN1 TH1 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC2N SUMN LEGN2 cap_cmim w=20.00u l=20.00u
+XC2N SUMN LEGN2 cap_cmim w=20.41u l=20.41u
 XS2NN LEGN2 TH2 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS2NP LEGN2 THB2 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS2NH LEGN2 TH2 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC3N SUMN LEGN3 cap_cmim w=20.94u l=20.94u
+XC3N SUMN LEGN3 cap_cmim w=21.39u l=21.39u
 XS3NN LEGN3 TH3 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS3NP LEGN3 THB3 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS3NH LEGN3 TH3 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC4N SUMN LEGN4 cap_cmim w=21.92u l=21.92u
+XC4N SUMN LEGN4 cap_cmim w=22.42u l=22.42u
 XS4NN LEGN4 TH4 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS4NP LEGN4 THB4 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS4NH LEGN4 TH4 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC5N SUMN LEGN5 cap_cmim w=22.95u l=22.95u
+XC5N SUMN LEGN5 cap_cmim w=23.50u l=23.50u
 XS5NN LEGN5 TH5 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS5NP LEGN5 THB5 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS5NH LEGN5 TH5 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC6N SUMN LEGN6 cap_cmim w=24.03u l=24.03u
+XC6N SUMN LEGN6 cap_cmim w=24.63u l=24.63u
 XS6NN LEGN6 TH6 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS6NP LEGN6 THB6 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS6NH LEGN6 TH6 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC7N SUMN LEGN7 cap_cmim w=25.16u l=25.16u
+XC7N SUMN LEGN7 cap_cmim w=25.82u l=25.82u
 XS7NN LEGN7 TH7 OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XS7NP LEGN7 THB7 OUTN VDDA sg13_lv_pmos w=16u l=0.13u ng=4
 XS7NH LEGN7 TH7 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
