@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup build gmid signoff check pytest pulses clean
+.PHONY: all setup build gmid signoff check pytest pulses crossings mismatch crossings-doc clean
 
 all: build signoff
 
@@ -35,6 +35,18 @@ pulses: build
 	$(PYTHON) -m ocadel.loop_cli measured \
 	    1=build/signoff/ocadel-design.sim.pulses/spec/pulses/tt/pulses_mode1.csv \
 	    0=build/signoff/ocadel-design.sim.pulses/spec/pulses/tt/pulses_mode0.csv
+
+# each block's shortest bench and the impulse bench at the crossing corners, outside CI;
+# the document is written even when a run fails, and the target then fails
+crossings: build
+	$(PYTHON) scripts/crossings.py run; status=$$?; $(PYTHON) scripts/crossings.py doc && exit $$status
+
+# dc and impulse over 5 mismatch samples and the comparator offset over 20, at tt
+mismatch: build
+	$(PYTHON) scripts/crossings.py mismatch; status=$$?; $(PYTHON) scripts/crossings.py doc && exit $$status
+
+crossings-doc:
+	$(PYTHON) scripts/crossings.py doc
 
 clean:
 	rm -rf build

@@ -4,7 +4,14 @@
 * mode select
 XIM MODE MODEB VDDA VSS dac_slow_inv
 
-* 40 kHz legs, 30.2 kOhm, Rin over a1 of 1.007 (make pulses at tt)
+* Each leg is four equal rsil segments, so that its substrate capacitance is spread
+* along it as drawn. The 40 kHz segments stay under the 1 mm that the kit's rsil PCell
+* draws; the 10 kHz ones (2.4 mm) must be split further when the DAC is drawn.
+
+* 40 kHz legs, Rin's 40 kHz leg over a1 = 1.007 (make pulses at tt). At tt the four
+* segments give 30.11 kOhm and the switches a mean of 43 Ohm, 30.15 kOhm against
+* 30.42 kOhm / 1.007 = 30.21 kOhm.
+
 * The switches are sized for supply rejection as well as resistance. The NMOS
 * resistance falls with VDDA and the PMOS one rises through its body, so at these widths
 * the two nearly cancel in the differential current. Fingers stay at 5 um, because for
@@ -25,7 +32,8 @@ XRN1B N1A N1B VSS rsil w=0.5u l=557.8u
 XRN1C N1B N1C VSS rsil w=0.5u l=557.8u
 XRN1D N1C OUTN VSS rsil w=0.5u l=557.8u
 
-* 10 kHz legs, 128 kOhm
+* 10 kHz legs, matched to Rin's 10 kHz leg (a1 = 1). At tt the four segments give
+* 127.85 kOhm and the switches a mean of 0.17 kOhm, 128.02 kOhm against 128.1 kOhm.
 XCP0 B BB MODEB NGP0 PGP0 VDDA VSS dac_slow_ctrl
 XSNP0 VREFN NGP0 EP0 VSS sg13_lv_nmos w=90u l=0.13u ng=18 ; a quarter of the 31 kOhm leg's
 XSPP0 VREFP PGP0 EP0 VDDA sg13_lv_pmos w=15u l=0.13u ng=3 ; a quarter of the 31 kOhm leg's

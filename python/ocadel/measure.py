@@ -304,6 +304,30 @@ def step_rc(time, output, step_v, before, after):
     return abs(step_v / change)
 
 
+# comparator offset
+
+def ramp_threshold(inputs, bits):
+    """Return the input at which the decisions of a rising ramp turn from 0 to 1.
+
+    inputs are the differential inputs at the decision instants, rising, and
+    bits the decisions taken there. The threshold is the midpoint between the
+    last 0 and the first 1; a decision that turns back fails.
+    """
+    inputs = _finite("ramp inputs", inputs, 2)
+    levels = bits_to_levels(bits)
+    if levels.size != inputs.size:
+        raise MeasurementError("the ramp has a different number of inputs and decisions")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasurementError("the ramp inputs do not rise")
+    turns = np.flatnonzero(np.diff(levels))
+    if turns.size == 0:
+        raise MeasurementError(f"every decision is {int(levels[0] > 0)}, so the threshold lies outside "
+                               f"{inputs[0]:.4g} to {inputs[-1]:.4g}")
+    if turns.size > 1 or levels[0] > 0:
+        raise MeasurementError(f"the decisions turn {turns.size} times on a rising ramp")
+    return 0.5 * (inputs[turns[0]] + inputs[turns[0] + 1])
+
+
 # integrator settling
 
 def first_order_lag(values, step, tau):

@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+"""Crossing and mismatch runs."""
+import argparse
+import csv
+import datetime
+import json
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "benches/crossings.toml"
+LOCKED = "signoff/ocadel.limits.toml"
+OUT = ROOT / "build/crossings"
+DOC = ROOT / "doc/crossings.md"
+
+# each block's shortest bench, then the loop; the trim bench measures every code here
+BENCHES = ["restart", "stability", "startup", "quantizer", "noise", "trim", "impulse"]
+EXTRA = {"trim": ["--at", "sweep=1"]}
+MISMATCH = [("dc_mismatch", 5), ("impulse_mismatch", 5), ("offset", 20)]
+MODE_NAMES = {"1": "40 kHz", "0": "10 kHz"}
+
+
+def log(message):
+    print(f"crossings: {message}", flush=True)
+
+
+def load(path, seen=()):
+    """A signoff configuration with its includes, as lists of corners, benches and rows."""
+    path = ROOT / path
+    if path in seen:
+        raise SystemExit(f"crossings: {path} includes itself")
+    data = tomllib.loads(path.read_text())
+    merged = {"corner": [], "bench": [], "spec": []}
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        for key, values in load(include, seen + (path,)).items():
+            merged[key] += values
+    for key in merged:
+        merged[key] += data.get(key, [])
+    return merged
+
+
+def crossing_corners():
+    locked = {corner["name"] for corner in load(LOCKED)["corner"]}
+    return [corner for corner in load(CONFIG)["corner"] if corner["name"] not in locked]
+
+
+def stamp():
+    """Commit and date of a run; uncommitted changes make the commit read as modified."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True)
+    name = commit.stdout.strip() or "unknown"
+    return {"commit": name + (" (modified)" if changes.stdout.strip() else ""),
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+
+
+def simulate(folder, arguments):
+    """Run one signoff sim into its own folder, keeping its output and stamp beside it."""
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", CONFIG, *arguments, "-j", "2", "--out", str(folder.relative_to(ROOT))]
+    log(" ".join(command))
+    record = stamp() | {"command": " ".join(command)}
+    with open(folder.with_suffix(".log"), "w") as output:
+        done = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+    record["exit"] = done.returncode
+    folder.with_suffix(".json").write_text(json.dumps(record, indent=1) + "\n")
+    log(f"exit {done.returncode}, output in {folder.with_suffix('.log').relative_to(ROOT)}")
+    return done.returncode
+
+
+def run_crossings(only=None):
+    benches = {bench["name"] for bench in load(CONFIG)["bench"]}
+    failed = 0
+    for corner in crossing_corners():
+        if only and corner["name"] not in only:
+            continue
+        for bench in BENCHES:
+            if bench not in benches:
+                log(f"no bench {bench} in {CONFIG}; the document says so")
+                continue
+            folder = OUT / corner["name"] / bench
+            arguments = [bench, "--corner", corner["name"], "--at", f"temp={corner['temp']}", *EXTRA.get(bench, [])]
+            failed += simulate(folder, arguments) != 0
+    return failed
+
+
+def run_mismatch():
+    failed = 0
+    for bench, samples in MISMATCH:
+        failed += simulate(OUT / "mismatch" / bench, [bench, "--corner", "tt", "--samples", str(samples)]) != 0
+    return failed
+
+
+# document
+
+def read_values(folder):
+    """Rows' values from a run's values.csv: {row: [(where, value, unit, netlist)]}."""
+    path = folder / "spec/values.csv"
+    found = {}
+    if not path.is_file():
+        return found
+    with open(path, newline="") as stream:
+        for entry in csv.DictReader(stream):
+            try:
+                value = float(entry["value"])
+            except (KeyError, TypeError, ValueError):
+                continue
+            found.setdefault(entry["row"], []).append((entry["where"], value, entry["unit"], entry["netlist"]))
+    return found
+
+
+def read_status(folder):
+    """Each row's limit and status as the run's table.md states them, by the row's description."""
+    path = folder / "spec/table.md"
+    found = {}
+    if not path.is_file():
+        return found
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip())[1:-1]]
+        if len(cells) == 8:
+            found[cells[0].replace("\\|", "|")] = {"limit": cells[1], "status": cells[7]}
+    return found
+
+
+def failure_reason(folder, row):
+    """Why a run gave no value, from signoff's own output."""
+    path = folder.with_suffix(".log")
+    if not path.is_file():
+        return "not run"
+    text = path.read_text(errors="replace")
+    match = re.search(rf"^row {re.escape(row)}, ([^:]*): (.*)$", text, re.MULTILINE)
+    if match:
+        return f"{match.group(1)}: {match.group(2)[:160]}"
+    lines = [line for line in text.splitlines() if line.strip()]
+    return (lines[-1][:160] if lines else "no output") + " (no line for this row)"
+
+
+def printed(folder, name):
+    """Values that the bench printed as 'name = number', from every run under the folder."""
+    found = []
+    for path in sorted((folder / "spec").rglob("command.log")) + sorted((folder / "spec").rglob("run.log")):
+        found += [(path.parent.name, match.group(1)) for match in
+                  re.finditer(rf"^{re.escape(name)} = (\S+)$", path.read_text(errors="replace"), re.MULTILINE)]
+    return found
+
+
+def condition(where, corner):
+    """The part of a run's label that is not the corner or its pinned temperature."""
+    words = [word for word in where.split() if word != corner and not word.startswith(("temp=", "sweep="))]
+    words = [f"{MODE_NAMES.get(word[5:].split('.')[0], word)} mode" if word.startswith("mode=") else word
+             for word in words]
+    return ", ".join(words)
+
+
+def row_lines(rows, corners, results):
+    """Table lines of each row's values at each corner; a missing value is written as a failure."""
+    lines = []
+    for row in rows:
+        labels = []
+        for corner in corners:
+            for where, *_ in results[corner].get("values", {}).get(row["name"], []):
+                label = condition(where, corner)
+                if label not in labels:
+                    labels.append(label)
+        for label in labels or [""]:
+            cells = []
+            for corner in corners:
+                result = results[corner]
+                values = [value for where, value, *_ in result.get("values", {}).get(row["name"], [])
+                          if condition(where, corner) == label]
+                state = result.get("status", {}).get(row.get("about", row["name"]), {})
+                if not values:
+                    cells.append(f"failed ({failure_reason(result['folder'], row['name'])})")
+                    continue
+                status = state.get("status", "status not read")
+                text = ", ".join(f"{value:.4g}" for value in values)
+                cells.append(text if status.startswith("met") else f"{text} ({status})")
+            name = row["name"] + (f", {label}" if label else "")
+            limit = next((results[c]["status"][row.get("about", row["name"])]["limit"] for c in corners
+                          if row.get("about", row["name"]) in results[c].get("status", {})), limits_of(row))
+            lines.append(f"| {name} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def limits_of(row):
+    parts = ([f"at least {row['min']}"] if "min" in row else []) + ([f"at most {row['max']}"] if "max" in row else [])
+    return " and ".join(parts) or "printed only"
+
+
+def gather(folder):
+    return {"folder": folder, "values": read_values(folder), "status": read_status(folder),
+            "stamp": json.loads(folder.with_suffix(".json").read_text()) if folder.with_suffix(".json").is_file() else {}}
+
+
+def netlist_of(result):
+    kinds = {netlist for entries in result["values"].values() for *_, netlist in entries}
+    return ", ".join(sorted(kinds)) or "none read"
+
+
+def document():
+    config = load(CONFIG)
+    benches = {bench["name"] for bench in config["bench"]}
+    rows = config["spec"]
+    corners = crossing_corners()
+    names = [corner["name"] for corner in corners]
+    lines = ["# Crossings", "",
+             "The three locked corners do not reach every combination that the specification's ranges allow. "
+             "This page holds each block's shortest bench and the loop's impulse bench at the corners where "
+             "those ranges cross, and the mismatch runs at tt. Every figure is from the schematic unless its "
+             "run says otherwise.", "",
+             "The page is written by `scripts/crossings.py doc` from the runs of `make crossings` and "
+             "`make mismatch`, which are too long for CI. Run both again on the final design and commit the "
+             "page that they write. A bench that failed or printed nothing is listed as failed, with the reason "
+             "that signoff gave.", "",
+             "## Corners", "",
+             "| Corner | Transistors | Resistors and capacitors | Supply, V | Temperature, C |",
+             "|---|---|---|---|---|"]
+    for corner in corners:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner.get('res', 'typ')}, "
+                     f"{corner.get('cap', 'typ')} | {corner['vdd']} | {corner['temp']} |")
+    lines += ["", "## Figures", "",
+              "Each cell holds the figure at that crossing, with signoff's status where the row is not met.", "",
+              "| Row | Limit | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
+    runs = []
+    for bench in BENCHES:
+        bench_rows = [row for row in rows if row.get("figure", "").split(".")[0] == bench and not row.get("samples")]
+        if bench not in benches:
+            lines.append(f"| {bench} | | " + " | ".join(["no bench in the configuration yet"] * len(names)) + " |")
+            continue
+        results = {name: gather(OUT / name / bench) for name in names}
+        lines += row_lines(bench_rows, names, results)
+        if bench == "trim":
+            for mode, label in (("40k", "40 kHz"), ("10k", "10 kHz")):
+                cells = []
+                for name in names:
+                    codes = printed(results[name]["folder"], f"trim_code_{mode}")
+                    cells.append(", ".join(code for _, code in codes) or "not printed")
+                lines.append(f"| trim code, {label} mode | | " + " | ".join(cells) + " |")
+        for name in names:
+            runs.append((name, bench, results[name]))
+    lines += ["", "## Mismatch at tt", "",
+              "Each sample draws the kit's local mismatch with a fixed seed (seeds 1 to N): threshold, mobility, "
+              "width and length of every MOS instance by its area, and sheet resistance, width and length of every "
+              "rsil and area of every cmim. The dc and impulse benches run their own trim search in each sample.", "",
+              "| Row | Limit | Samples | Worst | Mean | Sigma | Status |", "|---|---|---|---|---|---|---|"]
+    for bench, _ in MISMATCH:
+        result = gather(OUT / "mismatch" / bench)
+        runs.append(("tt, mismatch", bench, result))
+        for row in [row for row in rows if row.get("figure", "").split(".")[0] == bench]:
+            entries = result["values"].get(row["name"], [])
+            state = result["status"].get(row.get("about", row["name"]), {})
+            if not entries:
+                lines.append(f"| {row['name']} | {limits_of(row)} {row.get('unit', '')} | {row['samples']} | "
+                             f"failed ({failure_reason(result['folder'], row['name'])}) | | | |")
+                continue
+            groups = {}
+            for where, value, *_ in entries:
+                groups.setdefault(" ".join(word for word in where.split() if not word.isdigit()
+                                           and word not in ("sample", "tt")), []).append(value)
+            for label, values in groups.items():
+                worst = max(values, key=abs)
+                spread = f"{statistics.stdev(values):.3g}" if len(values) > 1 else ""
+                lines.append(f"| {row['name']}{', ' + label if label else ''} | {limits_of(row)} "
+                             f"{row.get('unit', '')} | {len(values)} | {worst:.4g} | {statistics.fmean(values):.4g} | "
+                             f"{spread} | {state.get('status', 'status not read')} |")
+    lines += ["", "## Runs", "", "| Corner | Bench | Netlist | Commit | Date | signoff exit |", "|---|---|---|---|---|---|"]
+    for corner, bench, result in runs:
+        record = result["stamp"]
+        lines.append(f"| {corner} | {bench} | {netlist_of(result)} | {record.get('commit', 'not run')} | "
+                     f"{record.get('date', '')} | {record.get('exit', '')} |")
+    DOC.write_text("\n".join(lines) + "\n")
+    log(f"wrote {DOC.relative_to(ROOT)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("step", choices=["run", "mismatch", "doc"])
+    parser.add_argument("--corner", action="append", help="only these crossing corners (run)")
+    args = parser.parse_args(argv)
+    if args.step == "doc":
+        document()
+        return 0
+    failed = run_crossings(args.corner) if args.step == "run" else run_mismatch()
+    if failed:
+        log(f"{failed} signoff runs exited non-zero, for a missed row or a failed run; the document lists them")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
