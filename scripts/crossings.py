@@ -22,6 +22,7 @@ BENCHES = ["restart", "stability", "startup", "quantizer", "noise", "trim", "imp
 EXTRA = {"trim": ["--at", "sweep=1"]}
 MISMATCH = [("dc_mismatch", 5), ("impulse_mismatch", 5), ("offset", 20)]
 MODE_NAMES = {"1": "40 kHz", "0": "10 kHz"}
+SIMULATED = ["circuits", "benches", "python", "signoff"]
 
 
 def log(message):
@@ -50,9 +51,9 @@ def crossing_corners():
 
 
 def stamp():
-    """Commit and date of a run; uncommitted changes make the commit read as modified."""
+    """Commit and date of a run; uncommitted changes to what it simulates make the commit read as modified."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    changes = subprocess.run(["git", "status", "--porcelain", "--", *SIMULATED], cwd=ROOT,
                              capture_output=True, text=True)
     name = commit.stdout.strip() or "unknown"
     return {"commit": name + (" (modified)" if changes.stdout.strip() else ""),
@@ -127,6 +128,13 @@ def read_status(folder):
     return found
 
 
+def missing(result, row):
+    """The cell of a row that has no value: not run, or failed with signoff's reason."""
+    if not result["stamp"]:
+        return "not run"
+    return f"failed ({failure_reason(result['folder'], row['name'])})"
+
+
 def failure_reason(folder, row):
     """Why a run gave no value, from signoff's own output."""
     path = folder.with_suffix(".log")
@@ -175,7 +183,7 @@ def row_lines(rows, corners, results):
                           if condition(where, corner) == label]
                 state = result.get("status", {}).get(row.get("about", row["name"]), {})
                 if not values:
-                    cells.append(f"failed ({failure_reason(result['folder'], row['name'])})")
+                    cells.append(missing(result, row))
                     continue
                 status = state.get("status", "status not read")
                 text = ", ".join(f"{value:.4g}" for value in values)
@@ -202,7 +210,7 @@ def netlist_of(result):
     return ", ".join(sorted(kinds)) or "none read"
 
 
-def document():
+def document(out=OUT, doc=DOC):
     config = load(CONFIG)
     benches = {bench["name"] for bench in config["bench"]}
     rows = config["spec"]
@@ -232,7 +240,7 @@ def document():
         if bench not in benches:
             lines.append(f"| {bench} | | " + " | ".join(["no bench in the configuration yet"] * len(names)) + " |")
             continue
-        results = {name: gather(OUT / name / bench) for name in names}
+        results = {name: gather(out / name / bench) for name in names}
         lines += row_lines(bench_rows, names, results)
         if bench == "trim":
             for mode, label in (("40k", "40 kHz"), ("10k", "10 kHz")):
@@ -249,14 +257,14 @@ def document():
               "rsil and area of every cmim. The dc and impulse benches run their own trim search in each sample.", "",
               "| Row | Limit | Samples | Worst | Mean | Sigma | Status |", "|---|---|---|---|---|---|---|"]
     for bench, _ in MISMATCH:
-        result = gather(OUT / "mismatch" / bench)
+        result = gather(out / "mismatch" / bench)
         runs.append(("tt, mismatch", bench, result))
         for row in [row for row in rows if row.get("figure", "").split(".")[0] == bench]:
             entries = result["values"].get(row["name"], [])
             state = result["status"].get(row.get("about", row["name"]), {})
             if not entries:
                 lines.append(f"| {row['name']} | {limits_of(row)} {row.get('unit', '')} | {row['samples']} | "
-                             f"failed ({failure_reason(result['folder'], row['name'])}) | | | |")
+                             f"{missing(result, row)} | | | |")
                 continue
             groups = {}
             for where, value, *_ in entries:
@@ -273,17 +281,19 @@ def document():
         record = result["stamp"]
         lines.append(f"| {corner} | {bench} | {netlist_of(result)} | {record.get('commit', 'not run')} | "
                      f"{record.get('date', '')} | {record.get('exit', '')} |")
-    DOC.write_text("\n".join(lines) + "\n")
-    log(f"wrote {DOC.relative_to(ROOT)}")
+    doc.write_text("\n".join(lines) + "\n")
+    log(f"wrote {doc}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("step", choices=["run", "mismatch", "doc"])
     parser.add_argument("--corner", action="append", help="only these crossing corners (run)")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder of the runs (doc)")
+    parser.add_argument("--doc", type=Path, default=DOC, help="document to write (doc)")
     args = parser.parse_args(argv)
     if args.step == "doc":
-        document()
+        document(args.out, args.doc)
         return 0
     failed = run_crossings(args.corner) if args.step == "run" else run_mismatch()
     if failed:

@@ -303,3 +303,32 @@ def test_fit_lag_rejects_garbled_input():
         measure.fit_lag(0.01, [np.array([0.0, np.nan, 1.0])], np.zeros(3), [0.1])
     with pytest.raises(MeasurementError):
         measure.fit_lag(0.01, [], np.zeros(3), [0.1])
+
+
+def test_ramp_threshold_known_answer_and_sign():
+    inputs = np.arange(-0.05, 0.05, 0.001)
+    bits = (inputs > 0.0124).astype(int)
+    assert measure.ramp_threshold(inputs, bits) == pytest.approx(0.0125)
+    bits = (inputs > -0.0236).astype(int)
+    assert measure.ramp_threshold(inputs, bits) == pytest.approx(-0.0235)
+    # a comparator with its outputs swapped turns from 1 to 0
+    with pytest.raises(MeasurementError, match="turn"):
+        measure.ramp_threshold(inputs, 1 - bits)
+
+
+def test_ramp_threshold_rejects_no_turn_chatter_and_garbled_input():
+    inputs = np.arange(-0.05, 0.05, 0.001)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.ramp_threshold(inputs, np.zeros(inputs.size, dtype=int))
+    bits = (inputs > 0.01).astype(int)
+    bits[70] = 0
+    with pytest.raises(MeasurementError, match="3 times"):
+        measure.ramp_threshold(inputs, bits)
+    with pytest.raises(MeasurementError, match="rise"):
+        measure.ramp_threshold(inputs[::-1], bits)
+    with pytest.raises(MeasurementError):
+        measure.ramp_threshold(inputs[:-1], bits)
+    garbled = inputs.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.ramp_threshold(garbled, bits)
