@@ -309,14 +309,14 @@ def trim_search(sim, mode, sweep=False):
                     break
                 ending = bounds[index + 2] if index + 2 < len(bounds) else bounds[-1] + plan.segment * period
                 session.send(*vt_commands(sim, code), "delete all", f"stop when time > {ending:.9e}", "resume")
-            session.close()
         except BenchError as error:
-            session.close()
             stuck = error.args[1] if len(error.args) > 1 else None
             if stuck is not None and attempt + 1 < len(TRIM_STEP_DIVIDERS):
                 log(f"ngspice stopped with 'timestep too small' at {stuck:.4g} s; retrying")
                 continue
             raise BenchError(error.args[0]) from None
+        finally:
+            session.close()
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         seconds = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
         chosen, residual = measure.choose_trim(ratios)
