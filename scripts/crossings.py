@@ -4,6 +4,7 @@ import argparse
 import csv
 import datetime
 import json
+import math
 import re
 import statistics
 import subprocess
@@ -107,10 +108,14 @@ def read_values(folder):
         return found
     with open(path, newline="") as stream:
         for entry in csv.DictReader(stream):
+            if None in entry.values() or set(entry) != {"row", "where", "value", "unit", "netlist"}:
+                raise ValueError(f"{path.name} has a line that is not row,where,value,unit,netlist")
             try:
                 value = float(entry["value"])
-            except (KeyError, TypeError, ValueError):
-                continue
+            except ValueError:
+                value = entry["value"]
+            if isinstance(value, float) and not math.isfinite(value):
+                value = entry["value"]
             found.setdefault(entry["row"], []).append((entry["where"], value, entry["unit"], entry["netlist"]))
     return found
 
@@ -130,6 +135,8 @@ def read_status(folder):
 
 def missing(result, row):
     """The cell of a row that has no value: not run, or failed with signoff's reason."""
+    if result["error"]:
+        return f"failed ({result['error']})"
     if not result["stamp"]:
         return "not run"
     return f"failed ({failure_reason(result['folder'], row['name'])})"
@@ -157,41 +164,70 @@ def printed(folder, name):
     return found
 
 
-def condition(where, corner):
-    """The part of a run's label that is not the corner or its pinned temperature."""
-    words = [word for word in where.split() if word != corner and not word.startswith(("temp=", "sweep="))]
-    words = [f"{MODE_NAMES.get(word[5:].split('.')[0], word)} mode" if word.startswith("mode=") else word
-             for word in words]
-    return ", ".join(words)
+def condition(point, corner):
+    """The conditions of a run folder (CORNER_NAME_VALUE...) other than its pinned temperature."""
+    words = point[len(corner) + 1:].split("_") if point.startswith(corner + "_") else []
+    pairs, index = [], 0
+    while index + 1 < len(words):
+        # names hold underscores (ramp_us), values never do
+        name, value = words[index], words[index + 1]
+        while index + 2 < len(words) and not re.fullmatch(r"-?[\d.]+(e-?\d+)?", value):
+            index += 1
+            name, value = f"{name}_{value}", words[index + 1]
+        index += 2
+        if name == "mode":
+            pairs.append(f"{MODE_NAMES.get(value.split('.')[0], value)} mode")
+        elif name not in ("temp", "sweep"):
+            pairs.append(f"{name} {value}")
+    return ", ".join(pairs)
+
+
+def point_failure(folder):
+    """The bench's own reason for a point that gave no value, from its log."""
+    for name in ("command.log", "run.log"):
+        path = folder / name
+        if path.is_file():
+            reasons = re.findall(r"^bench failed: (.*)$", path.read_text(errors="replace"), re.MULTILINE)
+            if reasons:
+                return reasons[-1][:160]
+    return ""
+
+
+def cell(row, corner, result):
+    """One row at one corner: each point's value or failure, and signoff's status when not met."""
+    if result["error"] or not result["stamp"]:
+        return missing(result, row)
+    bench = row["figure"].split(".")[0]
+    points = sorted((path for path in (result["folder"] / "spec" / bench).glob("*") if path.is_dir()),
+                    key=lambda path: [(0, float(part), "") if re.fullmatch(r"-?\d+(\.\d*)?", part) else (1, 0.0, part)
+                                      for part in path.name.split("_")])
+    values = {re.sub(r"[ =]", "_", where): value for where, value, *_ in result["values"].get(row["name"], [])}
+    parts = []
+    for point in points or [None]:
+        value = values.get(point.name) if point else None
+        label = condition(point.name, corner) if point else ""
+        if isinstance(value, float):
+            text = f"{value:.4g}"
+        elif value is not None:
+            text = f"failed (unreadable value {value!r})"
+        else:
+            text = f"failed ({(point_failure(point) if point else '') or failure_reason(result['folder'], row['name'])})"
+        parts.append(f"{label}: {text}" if label and len(points) > 1 else text)
+    status = result["status"].get(row.get("about", row["name"]), {}).get("status", "status not read")
+    text = "; ".join(parts)
+    if any(isinstance(value, float) for value in values.values()) and not status.startswith("met"):
+        text += f" ({status})"
+    return text
 
 
 def row_lines(rows, corners, results):
-    """Table lines of each row's values at each corner; a missing value is written as a failure."""
+    """Table lines of each row at each corner; a missing value is written as a failure."""
     lines = []
     for row in rows:
-        labels = []
-        for corner in corners:
-            for where, *_ in results[corner].get("values", {}).get(row["name"], []):
-                label = condition(where, corner)
-                if label not in labels:
-                    labels.append(label)
-        for label in labels or [""]:
-            cells = []
-            for corner in corners:
-                result = results[corner]
-                values = [value for where, value, *_ in result.get("values", {}).get(row["name"], [])
-                          if condition(where, corner) == label]
-                state = result.get("status", {}).get(row.get("about", row["name"]), {})
-                if not values:
-                    cells.append(missing(result, row))
-                    continue
-                status = state.get("status", "status not read")
-                text = ", ".join(f"{value:.4g}" for value in values)
-                cells.append(text if status.startswith("met") else f"{text} ({status})")
-            name = row["name"] + (f", {label}" if label else "")
-            limit = next((results[c]["status"][row.get("about", row["name"])]["limit"] for c in corners
-                          if row.get("about", row["name"]) in results[c].get("status", {})), limits_of(row))
-            lines.append(f"| {name} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        cells = [cell(row, corner, results[corner]) for corner in corners]
+        limit = next((results[c]["status"][row.get("about", row["name"])]["limit"] for c in corners
+                      if row.get("about", row["name"]) in results[c]["status"]), limits_of(row))
+        lines.append(f"| {row['name']} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -201,8 +237,15 @@ def limits_of(row):
 
 
 def gather(folder):
-    return {"folder": folder, "values": read_values(folder), "status": read_status(folder),
-            "stamp": json.loads(folder.with_suffix(".json").read_text()) if folder.with_suffix(".json").is_file() else {}}
+    """Everything that one run left; what cannot be read is kept as the run's error."""
+    result = {"folder": folder, "values": {}, "status": {}, "stamp": {}, "error": ""}
+    try:
+        if folder.with_suffix(".json").is_file():
+            result["stamp"] = json.loads(folder.with_suffix(".json").read_text())
+        result["values"], result["status"] = read_values(folder), read_status(folder)
+    except (ValueError, OSError) as error:
+        result["error"] = str(error)
+    return result
 
 
 def netlist_of(result):
@@ -265,6 +308,10 @@ def document(out=OUT, doc=DOC):
             if not entries:
                 lines.append(f"| {row['name']} | {limits_of(row)} {row.get('unit', '')} | {row['samples']} | "
                              f"{missing(result, row)} | | | |")
+                continue
+            if not all(isinstance(value, float) for _, value, *_ in entries):
+                lines.append(f"| {row['name']} | {limits_of(row)} {row.get('unit', '')} | {row['samples']} | "
+                             f"failed (unreadable value) | | | |")
                 continue
             groups = {}
             for where, value, *_ in entries:

@@ -87,7 +87,10 @@ def main(argv=None):
             for leg, farad in zip(placement.LEG_NAMES, placement.legs_of(totals)):
                 side = placement.cmim_side_um(farad)
                 print(f"{leg}P ... cap_cmim w={side:.2f}u l={side:.2f}u  ; {farad * 1e15:.1f} fF")
-        fractions = placement.legs_of(new["second"]) / C2_F
+        # as drawn, with the sides rounded to 0.01 um
+        drawn = [placement.cmim_farad(round(side, 2), round(side, 2))
+                 for side in map(placement.cmim_side_um, placement.legs_of(new["second"]))]
+        fractions = np.array(drawn) / C2_F
         print("trim_legs: Cff bank, multiples of cnom for the base and legs 1 to 7 (Cff/C2 fixed): "
               + " ".join(f"{f:.5f}" for f in fractions))
         if args.write:
