@@ -1,5 +1,6 @@
 comparator input offset from a slow differential ramp
-.param clocks=100 vstart=-0.05 rate=0.001
+.param clocks=100 vstart=-0.05 rate=0.001 stepdiv=50
+.csparam stepdiv={stepdiv}
 .param period=97.65625n
 .csparam period={period}
 .csparam clocks={clocks}
@@ -66,7 +67,7 @@ CBS bs 0 100f
 .control
 set num_threads=1
 save v(q) v(qinp) v(qinn)
-let tstep = period / 50
+let tstep = period / stepdiv
 let tstop = clocks * period
 tran $&tstep $&tstop 0 $&tstep
 wrdata offset.dat v(q) v(qinp)-v(qinn)

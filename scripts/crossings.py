@@ -91,9 +91,11 @@ def run_crossings(only=None):
     return failed
 
 
-def run_mismatch():
+def run_mismatch(only=None):
     failed = 0
     for bench, samples in MISMATCH:
+        if only and bench not in only:
+            continue
         failed += simulate(OUT / "mismatch" / bench, [bench, "--corner", "tt", "--samples", str(samples)]) != 0
     return failed
 
@@ -249,8 +251,39 @@ def gather(folder):
 
 
 def netlist_of(result):
+    """What the run simulated, as signoff's own last line says it (schematic, or extracted where drawn)."""
+    path = result["folder"].with_suffix(".log")
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    match = re.search(r"^Not a sign-off\. (Schematic of [^;]*|Configured netlists|Extracted netlists)", text, re.MULTILINE)
+    if match:
+        return match.group(1)
     kinds = {netlist for entries in result["values"].values() for *_, netlist in entries}
-    return ", ".join(sorted(kinds)) or "none read"
+    return ", ".join(sorted(kinds)) or "not read"
+
+
+def mismatch_line(row, result):
+    """One mismatch row: per condition, the samples read, the worst by magnitude, the mean and the sigma."""
+    entries = result["values"].get(row["name"], [])
+    head = f"| {row['name']} | {limits_of(row)} {row.get('unit', '')} |"
+    if not entries:
+        return f"{head} 0 of {row['samples']} | {missing(result, row)} | | | |"
+    if not all(isinstance(value, float) for _, value, *_ in entries):
+        return f"{head} | failed (unreadable value) | | | |"
+    groups = {}
+    for where, value, *_ in entries:
+        point = re.sub(r"[ =]", "_", re.sub(r" sample \d+$", "", where))
+        groups.setdefault(condition(point, "tt"), []).append(value)
+    columns = [[], [], [], []]
+    for label, values in groups.items():
+        prefix = f"{label}: " if label and len(groups) > 1 else ""
+        columns[0].append(f"{prefix}{len(values)} of {row['samples']}")
+        columns[1].append(f"{prefix}{max(values, key=abs):.4g}")
+        columns[2].append(f"{prefix}{statistics.fmean(values):.4g}")
+        columns[3].append(f"{prefix}{statistics.stdev(values):.3g}" if len(values) > 1 else f"{prefix}one sample")
+    status = result["status"].get(row.get("about", row["name"]), {}).get("status", "status not read")
+    if status.startswith("not measured"):
+        status = failure_reason(result["folder"], row["name"])
+    return f"{head} " + " | ".join("; ".join(column) for column in columns) + f" | {status} |"
 
 
 def document(out=OUT, doc=DOC):
@@ -298,33 +331,15 @@ def document(out=OUT, doc=DOC):
               "Each sample draws the kit's local mismatch with a fixed seed (seeds 1 to N): threshold, mobility, "
               "width and length of every MOS instance by its area, and sheet resistance, width and length of every "
               "rsil and area of every cmim. The dc and impulse benches run their own trim search in each sample.", "",
-              "| Row | Limit | Samples | Worst | Mean | Sigma | Status |", "|---|---|---|---|---|---|---|"]
+              "| Row | Limit | Samples read | Worst | Mean | Sigma | Status |", "|---|---|---|---|---|---|---|"]
     for bench, _ in MISMATCH:
         result = gather(out / "mismatch" / bench)
         runs.append(("tt, mismatch", bench, result))
         for row in [row for row in rows if row.get("figure", "").split(".")[0] == bench]:
-            entries = result["values"].get(row["name"], [])
-            state = result["status"].get(row.get("about", row["name"]), {})
-            if not entries:
-                lines.append(f"| {row['name']} | {limits_of(row)} {row.get('unit', '')} | {row['samples']} | "
-                             f"{missing(result, row)} | | | |")
-                continue
-            if not all(isinstance(value, float) for _, value, *_ in entries):
-                lines.append(f"| {row['name']} | {limits_of(row)} {row.get('unit', '')} | {row['samples']} | "
-                             f"failed (unreadable value) | | | |")
-                continue
-            groups = {}
-            for where, value, *_ in entries:
-                groups.setdefault(" ".join(word for word in where.split() if not word.isdigit()
-                                           and word not in ("sample", "tt")), []).append(value)
-            for label, values in groups.items():
-                worst = max(values, key=abs)
-                spread = f"{statistics.stdev(values):.3g}" if len(values) > 1 else ""
-                lines.append(f"| {row['name']}{', ' + label if label else ''} | {limits_of(row)} "
-                             f"{row.get('unit', '')} | {len(values)} | {worst:.4g} | {statistics.fmean(values):.4g} | "
-                             f"{spread} | {state.get('status', 'status not read')} |")
+            lines.append(mismatch_line(row, result))
     lines += ["", "## Runs", "", "| Corner | Bench | Netlist | Commit | Date | signoff exit |", "|---|---|---|---|---|---|"]
-    for corner, bench, result in runs:
+    order = {name: index for index, name in enumerate(names + ["tt, mismatch"])}
+    for corner, bench, result in sorted(runs, key=lambda run: order[run[0]]):
         record = result["stamp"]
         lines.append(f"| {corner} | {bench} | {netlist_of(result)} | {record.get('commit', 'not run')} | "
                      f"{record.get('date', '')} | {record.get('exit', '')} |")
@@ -336,13 +351,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("step", choices=["run", "mismatch", "doc"])
     parser.add_argument("--corner", action="append", help="only these crossing corners (run)")
+    parser.add_argument("--bench", action="append", help="only these mismatch benches (mismatch)")
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the runs (doc)")
     parser.add_argument("--doc", type=Path, default=DOC, help="document to write (doc)")
     args = parser.parse_args(argv)
     if args.step == "doc":
         document(args.out, args.doc)
         return 0
-    failed = run_crossings(args.corner) if args.step == "run" else run_mismatch()
+    failed = run_crossings(args.corner) if args.step == "run" else run_mismatch(args.bench)
     if failed:
         log(f"{failed} signoff runs exited non-zero, for a missed row or a failed run; the document lists them")
     return 1 if failed else 0

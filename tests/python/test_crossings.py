@@ -67,6 +67,10 @@ def document(tmp_path):
                                          ("comparator_offset", "tt sample 2", -3.0),
                                          ("comparator_offset", "tt sample 3", 2.0)],
         {"comparator_offset": ("no limit", "printed (stretch)")})
+    run(out / "mismatch", "", "dc_mismatch", [("dc_swing_mismatch", "tt vin=-0.5 sample 1", 0.30),
+                                              ("dc_swing_mismatch", "tt vin=-0.5 sample 2", 0.28),
+                                              ("dc_swing_mismatch", "tt vin=0.5 sample 1", 0.27)],
+        {"dc_swing_mismatch": ("at most 0.3", "missed on the schematic")})
     doc = tmp_path / "crossings.md"
     crossings.document(out, doc)
     return doc.read_text()
@@ -102,9 +106,12 @@ def test_trim_codes_come_from_the_bench_output(document):
 
 def test_mismatch_statistics(document):
     cells = row_cells(document, "comparator_offset")
-    # samples, worst by magnitude, mean, sample standard deviation
-    assert cells[:4] == ["3", "-3", "0", "2.65"]
-    assert row_cells(document, "dc_mean_mismatch")[1] == "not run"
+    # samples read, worst by magnitude, mean, sample standard deviation
+    assert cells[:4] == ["3 of 20", "-3", "0", "2.65"]
+    assert row_cells(document, "impulse_mismatch")[1] == "not run"
+    assert row_cells(document, "dc_swing_mismatch") == ["vin -0.5: 2 of 5; vin 0.5: 1 of 5", "vin -0.5: 0.3; vin 0.5: 0.27",
+                                                        "vin -0.5: 0.29; vin 0.5: 0.27", "vin -0.5: 0.0141; vin 0.5: one sample",
+                                                        "missed on the schematic"]
 
 
 def test_a_malformed_values_file_is_a_failure(tmp_path):
