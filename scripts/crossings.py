@@ -300,7 +300,8 @@ def document(out=OUT, doc=DOC):
              "The page is written by `scripts/crossings.py doc` from the runs of `make crossings` and "
              "`make mismatch`, which are too long for CI. Run both again on the final design and commit the "
              "page that they write. A bench that failed or printed nothing is listed as failed, with the reason "
-             "that signoff gave.", "",
+             "that signoff gave. The trim bench runs with sweep = 1 here, measuring every code, and "
+             "`scripts/trim_legs.py` places the bank from its ratios at slow_hot and fast_cold.", "",
              "## Corners", "",
              "| Corner | Transistors | Resistors and capacitors | Supply, V | Temperature, C |",
              "|---|---|---|---|---|"]

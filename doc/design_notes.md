@@ -99,8 +99,65 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
 - **Finger widths.** Mirror copies must use the diode's finger width; a 1.76 um
   finger against a 3 um diode gave a 15% ratio error.
 
+## Trim
+
+- **Codes short of the span at two crossings.** At slow, 85 C (ss, wcs, 1.08 V) the
+  smallest code left the first cut at 9.6% (10.0% with the settled search below) and
+  at fast, 0 C (ff, bcs, 1.32 V) the largest code at 5.5%, both in the 40 kHz mode
+  (`trim` bench). The passives alone span 2.09 in RC between those two corners, and
+  the bank, centred on 0.742 to 1.413 of nominal in steps of 1.096, spanned only 1.82
+  (40 kHz) to 1.88 (10 kHz) in effective RC. Its steps are compressed in the 40 kHz
+  mode because the OTA's finite bandwidth adds an unswitched share to the effective
+  capacitance, 0.52 pF on the first integrator and 0.36 pF on the second (0.13 and
+  0.08 pF in the 10 kHz mode). `scripts/trim_legs.py` now fits that law at both ends
+  of the span and places the eight codes in equal ratio steps of the effective
+  capacitance. After the placement the 40 kHz mode measures 5.05% at slow_hot and
+  4.97% at fast_cold, and the 10 kHz mode 2.8% and 3.7% (`make crossings`, every
+  code measured). The trim row's own search reads 4.90% and 4.97% there. The fit
+  predicted 4.96% as the best that one bank can do for both modes with the present
+  OTA (4.91% with unequal steps), because the 40 kHz mode's share compresses its
+  steps. The row stays in `signoff/pending` until the OTA's bandwidth tracks the
+  trimmed capacitors, which makes the share scale with the code, and the placement
+  is run again. The Cff bank in the core must follow the second integrator's bank so
+  that Cff/C2 stays fixed; until it does, a3 is 1.7% high at code 4 and 5.6% high
+  at code 0. On a copy whose Cff bank follows, the impulse bench reads 9.35% at
+  slow, 85 C and 6.80% at ff_wcs_hot in the 40 kHz mode, where the committed core
+  stops on a baseline that steps by 0.5 units in the first clock.
+- **Search windows too early at the slow corner.** The first search read each slope
+  1.4 periods after the DAC edge and 0.8 periods after the input step. At ss, 1.08 V,
+  85 C the second integrator settles with a tail of about 50 ns, which moved its ratio
+  by up to -1.5% in the 40 kHz mode against a reference run with 12-period segments.
+  The slope also drifts with the output level through the OTA's finite gain, so the
+  reference takes the slope change at equal output level. The 40 kHz segment is now
+  eight periods (windows from 3.9 periods after the edge and 2.15 after the step) and
+  the 10 kHz one four, and the search is within 0.31% and 0.09% of the reference at
+  tt, slow and fast. The first search chose the same codes everywhere.
+- **Search cost.** The first search ran 45 periods, eight codes, in every trimmed
+  bench and twice in the trim bench, 26 to 31 CPU seconds each. The search now runs
+  ngspice in pipe mode: the transient stops at the end of each code's segment, the
+  runner measures that code and sets the next one with `alter`, and
+  `measure.next_trim_code` stops once the neighbours of the best code are measured or
+  provably worse. It measures two or three codes, 7 to 15 CPU seconds a search at tt,
+  slow and fast. The trim bench measures every code when its parameter sweep is 1,
+  as `make crossings` runs it for the placement.
+- **The modes' effective RC differ.** The first cut shortened the 40 kHz input legs
+  so that both modes shared one code at tt. The gap comes from the OTA's bandwidth
+  stretch, which scales with each mode's resistance and with the OTA's bandwidth at
+  each corner, so a fixed leg correction matches the modes at one corner and code
+  only. Each mode now has its own code: every trimmed bench searches in its own mode,
+  which costs nothing more, and the trim bench prints both modes' codes and residuals.
+- **A false convergence failure at the first stop.** ngspice reports the first stop
+  of a transient with "doAnalyses: Too many iterations without convergence", though
+  the run reached the stop time and resumes normally. The runner drops a doAnalyses
+  line that follows "condition met: stop" and checks that the data reach the end of
+  the segment.
+
 ## Loop and benches
 
+- **Offset bench retried on the same time grid.** One of 20 mismatch samples of the
+  comparator offset bench stopped with 'timestep too small', and the runner's two
+  retries ran the same deck again, because its step limit was not the deck's stepdiv
+  parameter. The offset deck now takes stepdiv like the other long decks.
 - **Trim search too slow.** A search that reset the circuit for each of the
   eight codes took 140 CPU seconds, mostly in eight operating points with gmin
   stepping. The code now counts up during one transient, one code every five
