@@ -67,8 +67,13 @@ class Simulation:
         if extra:
             text.append(f".include {extra}")
         path = self.folder / f"{tag}.sp"
-        path.write_text("\n".join(text + body) + "\n")
+        path.write_text(self.inner_nets("\n".join(text + body) + "\n", bench))
         return path
+
+    def inner_nets(self, text, bench):
+        """Name the inner nets of drawn cells in `text` as their extracted netlists do."""
+        deck = (BENCHES / f"{bench}.sp").read_text()
+        return flat_nodes(text, flat_cells(self.netlist.read_text()), deck)
 
     def run(self, bench, tag, params, extra="", retries=2):
         """Run a deck; after 'timestep too small', run it again with a finer step limit.
@@ -109,6 +114,34 @@ class Simulation:
         if data.shape[0] < 2 or not np.all(np.isfinite(data)):
             raise BenchError(f"{name} holds no usable samples")
         return data[:, 0], data[:, 1::2]
+
+
+def flat_cells(netlist):
+    """Names of the subcircuits that instantiate no other subcircuit of the netlist.
+
+    An extracted cell is flat, and its inner nets are then named xff_s1, not xff.s1.
+    """
+    blocks = re.findall(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", netlist)
+    names = {name.lower() for name, _ in blocks}
+    flat = set()
+    for name, body in blocks:
+        used = {[token for token in line.split() if "=" not in token][-1].lower()
+                for line in body.splitlines() if line[:1] in ("X", "x") and len(line.split()) > 1}
+        if not used & names:
+            flat.add(name.lower())
+    return flat
+
+
+def flat_nodes(text, flat, instances=None):
+    """Write inner nets of flat cells as the extraction names them: xcore.xff.s1 becomes xcore.xff_s1.
+
+    The instances are found in `instances` (the deck's body) or else in `text`.
+    """
+    for cell in flat:
+        for instance in re.findall(rf"(?im)^(x\S*)[ \t].*[ \t]{re.escape(cell)}(?!\S)", instances or text):
+            text = re.sub(rf"(?i)(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)",
+                          lambda match: match[1] + match[2].replace(".", "_"), text)
+    return text
 
 
 def clock_drive(sim, period, count, start_high=False):
@@ -370,6 +403,7 @@ def drive_copies(sim, bits, other, period, params):
         f"VDB db_src 0 pwl({drive_pwl(other, period, sim.vdd, 2e-9)})",
     ]) + "\n")
     start = sim.folder / "loop_filter_start.spice"
+    flops = [sim.inner_nets(line, "loop_filter") for line in flops]
     start.write_text("\n".join(["* flip-flops at B = 0"] + flops) + "\n")
     names = [f"{node}_{copy}" for copy in "ab" for node in START_NODES]
     try:
