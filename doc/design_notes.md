@@ -285,14 +285,31 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
 - **Flip-flop state lost at time zero.** A bench clock that starts low opens the
   flip-flop's slave, which then shows the master's arbitrary operating point
   instead of the .ic state. Benches that set B now start with the clock high.
-- **'Timestep too small' in long transients (not fixed at the cause).** Closed-loop
-  runs stopped after 6 to 209 clocks with the step at 2e-21 s and "trouble with
-  node vdda", at a point where nothing in the circuit moved fast. An explicit PWL
-  clock, a 4 pF decoupling capacitor in the core, 1 nF of board decoupling and
-  other tolerances each moved the stop but did not remove it; the cause is not
-  known. The bench runner therefore runs a deck that stops this way again with a
-  step limit of T/51, then T/53, and logs each retry. Every long run of the
-  sign-off has passed this way so far.
+- **'Timestep too small' on the supply ramp (cause in the simulator and the kit's
+  MOS model, retry kept).** The smallest deck that shows the stop is the `dc` deck at
+  slow (ss, wcs, 1.08 V, 0 C), vin -0.5, trim code 2, cut to 10 clocks (11 s a run),
+  run with step limits of T/40 to T/59. Nine of those 20 runs stop, every one at 0.65
+  to 0.73 us, on the 1 us supply ramp with VDDA at 0.71 to 0.76 V, with the step at
+  2.4e-21 s and "trouble with node vdda". At the stop a regenerative stage resolves
+  at low supply: the SR latch leaves its power-up state on the first cut's core, and
+  the StrongARM decides 12 ns after a rising edge on the drawn core (5 of 20 runs
+  stop there, at 0.71 to 0.79 us). The evidence points at the simulator and the
+  kit's MOS model, not at the circuit:
+  - Newton fails for every step down to 2e-21 s, where the capacitor on every node
+    dominates, and the same state passes with a step limit of T/51.
+  - Integration method (Gear 2, trapezoidal, backward Euler), reltol 1e-4, abstol
+    1e-10, vntol 1e-5, itl4 40 and gmin 1e-10 leave 4 to 7 of 20 runs stopping.
+  - Ideal resistors in place of every rsil leave 7 of 20, and a clock held low 5 of
+    20, so neither the resistor model nor the switching is needed.
+  - Feeding one block from a fixed 1.08 V while the rest ramps moves the stops:
+    the first cut's core on the fixed supply gave 0 of 20 and its SR latch alone 0
+    of 20, but the drawn core on the fixed supply still gave 3 of 20, at the next
+    regenerative event.
+  - The core alone on the same ramp, with its inputs from bench sources, never
+    stopped in 20 runs.
+
+  The bench runner therefore keeps its retry: a deck that stops this way runs again
+  with a step limit of T/51, then T/53, and each retry is written in the bench log.
 - **Fast path short by 0.7 units at sample 1.** The coefficients from the DAC-side
   pulses left impulse sample 1 at 1.3 instead of 2 (9.5% at tt). The integrators
   settle with a time constant of 0.16 T and 0.24 T in the 40 kHz mode, because the
