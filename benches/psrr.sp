@@ -58,25 +58,49 @@ L2N out2n sum2n 5e11
 
 .option sparse
 
-* start the operating point near common mode
+* Start the operating point near common mode. Newton converges from these guesses at
+* most corners, gmin stepping never does, and source stepping takes over the rest.
 .nodeset v(sum1p)=0.6 v(sum1n)=0.6 v(out1p)=0.6 v(out1n)=0.6
 .nodeset v(sum2p)=0.6 v(sum2n)=0.6 v(out2p)=0.6 v(out2n)=0.6
+.include benches/front_end_nodeset.spice
+.option gminsteps=0
 
 .control
 set num_threads=1
-save v(out1p) v(out1n)
+save v(out1p) v(out1n) v(out2p) v(out2n) v(vcm)
 
-* signal gain
+* a follower also has a railed solution, so the point must sit at common mode
+op
+let cm1 = (v(out1p) + v(out1n)) / 2 - v(vcm)
+let cm2 = (v(out2p) + v(out2n)) / 2 - v(vcm)
+let cm1_mv = cm1 * 1e3
+let cm2_mv = cm2 * 1e3
+echo "psrr: output common mode $&cm1_mv and $&cm2_mv mV from VCM"
+set broken = 0
+if abs(cm1) > 10m
+  set broken = 1
+end
+if abs(cm2) > 10m
+  set broken = 1
+end
+
+* Take the signal gain and then the supply gain, each from a reset circuit, because
+* source stepping from the previous solution fails.
+reset
 ac dec 10 1 40k
 let signal = mag(v(out1p) - v(out1n))
-
-* supply gain
+set signal_plot = $curplot
+reset
 alter @vid[acmag] = 0
 alter @vdd[acmag] = 1
 ac dec 10 1 40k
 let supply = mag(v(out1p) - v(out1n))
-let rejection = db(ac1.signal / supply)
+let rejection = db({$signal_plot}.signal / supply)
 let worst = vecmin(rejection)
+if $broken = 1
+  echo "psrr: FAIL, an output common mode is over 10 mV from VCM"
+  let worst = 0
+end
 echo "psrr_db = $&worst"
 .endc
 .end

@@ -6,12 +6,15 @@ bias start-up from 0 V
 VDD vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 RDD vdd vdda 1
 
-* loads like the ota bias diode
+* Load each output like an ota at trim code 4: its diode of 16 fingers and the gates
+* of the replica and common-mode tail mirrors, 32 more fingers.
 XBIAS vdda 0 ib1 ib2 bias
 VM1 ib1 load1 0
 VM2 ib2 load2 0
-XL1 load1 load1 0 0 sg13_lv_nmos w=3u l=2u
-XL2 load2 load2 0 0 sg13_lv_nmos w=3u l=2u
+XL1 load1 load1 0 0 sg13_lv_nmos w=16u l=2u ng=16
+XL2 load2 load2 0 0 sg13_lv_nmos w=16u l=2u ng=16
+XG1 0 load1 0 0 sg13_lv_nmos w=32u l=2u ng=32
+XG2 0 load2 0 0 sg13_lv_nmos w=32u l=2u ng=32
 
 .option method=gear reltol=1e-4
 

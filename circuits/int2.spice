@@ -8,7 +8,7 @@ Xloop INP INN SUMP SUMN OUTP OUTN OUTP OUTN VCM IB MODE TH1 TH2 TH3 TH4 TH5 TH6 
 .subckt int2_open INP INN SUMP SUMN DRIVEP DRIVEN OUTP OUTN VCM IB MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VSS
 
 * amplifier, summing node P to the inverting input
-Xota SUMN SUMP DRIVEP DRIVEN VCM IB VDDA VSS ota
+Xota SUMN SUMP DRIVEP DRIVEN VCM IB THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VSS ota
 
 * mode select
 XMIP MODEB MODE VDDA VDDA sg13_lv_pmos w=1u l=0.13u
