@@ -78,6 +78,12 @@ L2N out2n sum2n 5e11
 .nodeset v(sum2p)=0.6 v(sum2n)=0.6 v(out2p)=0.6 v(out2n)=0.6 v(drive2p)=0.6 v(drive2n)=0.6
 .nodeset v(xcore.xff.m1)=1.1 v(xcore.xff.m2)=0 v(xcore.xff.m3)=1.1
 
+* Pull the flip-flop's holding latch toward B = 1. Source stepping ignores the
+* nodesets and can end on the latch's metastable point (B at 0.2 of VDDA at slow,
+* 0 C, extracted core). Once the latch holds, neither pull carries current.
+RHOLD1 vdda xcore.xff.m1 1meg
+RHOLD2 xcore.xff.m2 0 1meg
+
 * Newton and gmin stepping fail on the beta multiplier, the DAC gate logic and the
 * follower loops and only cost time, so source stepping finds every point. The 1 TOhm
 * shunts keep the 10 kHz mode's idle resistor legs from a singular matrix (1 pA at

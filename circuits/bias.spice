@@ -7,8 +7,8 @@ XMN2 N2 VN NS VSS sg13_lv_nmos w=40u l=2u ng=8 ; 8 times XMN1, sets ln(8)
 XMC2 VP VC N2 VSS sg13_lv_nmos w=10u l=1u ; cascode, holds XMN2 drain over supply
 XMP3 VP VP VDDA VDDA sg13_lv_pmos w=4u l=2u ; gm/ID 10 at L 2u, long for mirror accuracy
 XMP4 VN VP VDDA VDDA sg13_lv_pmos w=4u l=2u ; matches XMP3
-XR1 NS R1 VSS rsil w=0.5u l=669u
-XR2 R1 R2 VSS rsil w=0.5u l=669u
+XR1 NS R1 VSS rsil w=0.5u l=669u ; 9.0 kOhm a quarter, 36 kOhm for 2.2 uA at n = 1.47
+XR2 R1 R2 VSS rsil w=0.5u l=669u ; quarters spread the substrate capacitance
 XR3 R2 R3 VSS rsil w=0.5u l=669u
 XR4 R3 VSS VSS rsil w=0.5u l=669u
 

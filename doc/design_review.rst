@@ -113,3 +113,33 @@ so and stands in ``signoff/pending``.
        that code in both modes. The 40 kHz resistors are 3% below a quarter of
        the 10 kHz ones.
      - ``trim`` bench prints the residual of both modes at the searched code.
+   * - 15
+     - The first stage's 12/0.5 um PMOS loads set the noise: 58.6 to 82.4 uVrms
+       against 15.
+     - high
+     - Loads of 1440 um2 at gm/ID 8, biased from a quarter-size replica. The
+       common-mode amplifier steers the whole tail and the output sinks.
+     - ``noise`` row at both temperature ends (10.4 to 14.3 uVrms, schematic,
+       ``signoff sim ... noise`` at tt, slow and fast).
+   * - 16
+     - Benches that close each OTA as a follower through the bench inductors
+       have a railed second solution.
+     - high
+     - The VCM side of the common-mode amplifier drives the tail and its sense
+       side the sinks, so no railed state holds. A ``restart`` row starts both
+       integrators with their outputs at one rail and their inputs balancing
+       the static DACs. The stability, noise and psrr decks fail when an output
+       common mode ends more than 10 mV from VCM.
+     - ``restart`` row (0.1 us at tt against 2 us); the common-mode checks in
+       ``stability``, ``noise`` and ``psrr``, the last over 20 mismatch samples.
+   * - 17
+     - The stability bench loaded the OTAs with stale resistor and capacitor
+       copies and ideal bias, and took its operating point from the transient
+       fallback.
+     - high
+     - The bench holds the bias block, ``dac_slow`` and the core with B held by
+       its flip-flop, and sweeps both modes at codes 0 and 7. Source stepping
+       finds the point, with 1 TOhm node shunts against the idle legs' singular
+       matrix.
+     - ``ota_pm`` and ``cmfb_pm`` rows. The fallback is still taken at tt,
+       85 C on the schematic core in mode 0, code 7 (``doc/design_notes.md``).

@@ -153,60 +153,62 @@ the layout, so that they keep their names in the extraction.
 
 ## OTA and integrators
 
-- **Mirror ratios off by 40 to 60%.** The tail drew 57.7 uA instead of 40 and
-  the sinks 81.6 instead of 50, because the diode was one 3 um finger and the
+The OTA is a two-stage Miller amplifier. An NMOS pair of 1000 um2 a device feeds
+PMOS loads of 1440 um2 (gm/ID 8 at 21 uA), biased from a quarter-size replica, and a
+PMOS output stage drives the integrating capacitors. One common-mode amplifier
+compares the sensed output common mode with VCM and steers both the whole input tail
+(from its VCM side) and the output sinks (from its sense side). Its bias diode has
+seven legs on the trim decoder's THB lines, so every current in the amplifier
+follows the trim code.
+
+- **Mirror ratios off by 40 to 60% (first cut).** The tail drew 57.7 uA instead of 40
+  and the sinks 81.6 instead of 50, because the diode was one 3 um finger and the
   copies used 12 to 15 um fingers, so the narrow-width effect skewed every ratio.
-  The output common mode was 39 mV off for the same reason. Every mirror is now
-  built from fingers of the diode's width.
-- **Differential margin of 52 degrees at int1, code 7.** The second pole sat
-  close to the crossover. A larger nulling resistor (2 to 3.2 kOhm) moves the
-  left-half-plane zero onto that pole.
-- **Operating point needs source stepping.** Newton fails for the whole front
-  end because chains of rsil with an open end make the matrix singular. Source
-  stepping converges every time and costs only time.
-
-### Input-referred noise: three attempts, row still missed
-
-The noise row (15 uVrms from 1 Hz to 40 kHz) misses at every corner with the
-present OTA: 58 to 82 uVrms in the `noise` bench, 76 at fast, 85 C. Nearly all of
-it is flicker noise of the first-stage PMOS loads (12/0.5 um, gm/ID 12), whose
-gates the CMFB amplifier drives. Everything else adds about 10 uVrms (Rin 7.0,
-Rdac1 7.05, the rest of the OTA 6.1). Three attempts were made and recorded.
-
-1. **First cut.** Small fast loads keep the CMFB loop simple and stable
-   (margins 68 to 78 degrees) and fail the noise row by a factor of four to five.
-2. **Large fixed loads, CMFB into the tail.** Loads of 60/16 um (960 um2, gm/ID
-   5.4) brought the noise to 10.2 uVrms at fast, 0 C. The OTA then had a second
-   stable state: with the outputs low, the input pair is off, the loads hold the
-   first stage at VDDA and the output sinks hold the outputs low against the
-   resistor currents. The benches that close the loop with bench inductors
-   landed in it at several corners. At tt, 85 C the gm/ID 5 loads also left
-   saturation, and the gain fell to 47 dB.
-3. **Replica-biased loads with a CMFB share.** Fixed 90/16 um loads biased from
-   a replica of the input pair, with a small CMFB-controlled share. A replica on
-   the main tail removed the low railed state but made a high one, in which the
-   pair and replica are in triode and any share satisfies KCL. A replica stage
-   with its own tail and a share of 0 to 10 uA has no railed state by analysis and
-   met stability at tt (dm 60.3 degrees, cm 63.2), but the noise and psrr benches
-   found no operating point with it, so its noise was never measured. The
-   estimate is 6 uVrms of load noise and 12 uVrms in all.
-
-The present OTA stays in the design and the row stays in `signoff/pending` with
-its best figure. The next attempt is the third version with operating-point
-hints in the noise and psrr benches, or an OTA that solves more easily.
-
-### Other OTA findings
-
-- **Input pair gain.** The NMOS input pair reaches gm/gds of only about 50 even
-  at L = 8 um and measures gm/ID 17.4 at 20 uA, not the 24 that the table gave
-  for the drawn size. The first stage's gain is then about 43, and the loaded
-  integrator gain 54 to 61 dB against the 60 dB target.
-- **CMFB sense lag.** The 150 kOhm sense resistors with about 1 pF of rsil
-  substrate capacitance at the sense node form a lag near 1.1 MHz. Larger sense
-  capacitors (1.5 pF) raised the common-mode margin from 48 to 60 degrees in the
-  third attempt.
-- **Finger widths.** Mirror copies must use the diode's finger width; a 1.76 um
-  finger against a 3 um diode gave a 15% ratio error.
+  Every mirror is now built from fingers of the diode's width.
+- **Flicker noise of the first-stage loads.** The first cut's 12/0.5 um loads, driven
+  by the CMFB amplifier, gave 58.6 to 82.4 uVrms against 15 (noise bench, worst at
+  slow, 85 C). Three earlier attempts failed: large fixed loads with the CMFB into the
+  tail (10.2 uVrms at fast, 0 C, but a second, railed state that the inductor benches
+  found, and loads out of saturation at tt, 85 C), and a replica on the main tail
+  (a high railed state). The fourth, now in the design, biases the large loads from a
+  low-impedance replica (XMR1 to XMR3) and takes common mode through the tail and the
+  sinks. The noise bench gives 10.4 and 13.3 uVrms at tt, 11.2 and 14.3 at slow, 9.6
+  and 12.4 at fast (0 and 85 C, schematic OTA, run of the final OTA on a copy of the
+  ota branch). The four 32 kOhm input and DAC resistors are most of what is left.
+- **Railed second solution.** Every bench that finds its operating point through the
+  bench inductors makes each OTA a follower, which also has a solution with both
+  outputs at a rail. With the VCM side on the tail and the sense side on the sinks, a
+  low output common mode turns the sinks off and a high one turns the pair off, so no
+  railed state holds. The stability, noise and psrr decks still check that each
+  output common mode ends within 10 mV of VCM and fail the row when it does not.
+- **Common-mode offset under mismatch.** With a 5 uA CMFB amplifier, 1:15 and 1:16
+  mirrors from single 1 um fingers and 4 um2 PMOS mirrors, the psrr bench's 20
+  mismatch samples put the output common mode 4.1 mV (one sigma) from VCM, and 2 of 20
+  at tt beyond 10 mV, so the row read 0 dB. A current error delta in the tail path
+  needs 2 delta / (gm/ID) at the amplifier's input, about 4.5 mV for delta = 5% at
+  gm/ID 22. Doubling the amplifier's current to 10 uA lets the mirrors run at 7.5 and
+  8 to 1 from two-finger diodes, with twice the PMOS area. The spread fell to 2.7 to
+  2.9 mV (means of -2.9 mV at slow and +2.4 mV at fast), every sample within 9 mV,
+  and the common-mode margin rose from 50 to 64 degrees at fast, 0 C. Moving the
+  pole-setting mirrors to 2 um length instead (8 um2 diodes) cut the spread only to
+  3.8 mV and dropped the common-mode margin to 36 degrees at fast.
+- **Operating point of the stability deck.** Source stepping alone finds the point.
+  In the 10 kHz mode the idle 40 kHz resistor legs float between off switches and
+  the matrix went singular, so the deck adds 1 TOhm shunts (`rshunt`), at most 1 pA
+  a node. At tt, 85 C with the schematic core, mode 0 and code 7, source stepping
+  still fails and ngspice's transient fallback finds the point. Fixed 40 or 100
+  source steps, gmin stepping, the front end's nodesets with Newton, and continuation
+  from the previous point (ngspice starts every analysis from zero) each failed at
+  other corners. With the extracted core, tt needs no fallback.
+- **Miller capacitor and nulling resistor.** 2.9 pF puts int1's crossover at 13 MHz at
+  code 4, and 4.2 kOhm puts the zero near the second pole at codes 0 and 7. Because
+  the bias follows the code, the differential margin stays between 66.6 and 75.9
+  degrees over the corners and both temperature ends (stability bench).
+- **Input pair gain.** The NMOS pair reaches gm/gds of only about 50 even at long L,
+  so the loaded integrator gain is 60 to 62 dB at 1 kHz.
+- **CMFB sense lag.** The 156 kOhm sense resistors (four times the output resistance)
+  and about 1 pF of rsil substrate capacitance at the sense node form a lag near
+  1 MHz, which the 1 pF sense capacitors bypass.
 
 ## Trim
 
