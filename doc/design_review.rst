@@ -140,6 +140,6 @@ so and stands in ``signoff/pending``.
      - The bench holds the bias block, ``dac_slow`` and the core with B held by
        its flip-flop, and sweeps both modes at codes 0 and 7. Source stepping
        finds the point, with 1 TOhm node shunts against the idle legs' singular
-       matrix.
-     - ``ota_pm`` and ``cmfb_pm`` rows. The fallback is still taken at tt,
-       85 C on the schematic core in mode 0, code 7 (``doc/design_notes.md``).
+       matrix and 1 MOhm pulls that keep the flip-flop off its metastable point.
+     - ``ota_pm`` (66.6 deg at worst, fast, 0 C) and ``cmfb_pm`` (64.1 deg) on
+       the extracted core, no transient fallback at any corner.

@@ -199,7 +199,14 @@ follows the trim code.
   still fails and ngspice's transient fallback finds the point. Fixed 40 or 100
   source steps, gmin stepping, the front end's nodesets with Newton, and continuation
   from the previous point (ngspice starts every analysis from zero) each failed at
-  other corners. With the extracted core, tt needs no fallback.
+  other corners. With the extracted core and the flip-flop pulls below, source
+  stepping finds every point at tt, slow and fast, both temperature ends, with no
+  fallback (`signoff sim signoff/ocadel.toml stability` at each corner).
+- **Flip-flop on its metastable point.** With the extracted core at slow, 0 C, the
+  stability deck's operating point left B at 0.2 of VDDA, because source stepping
+  ignores the nodesets and the held latch of the retiming flip-flop has a
+  metastable solution. The deck's B check caught it. Two 1 MOhm pulls on the latch
+  nodes now set B = 1, and they carry no current once the latch holds.
 - **Miller capacitor and nulling resistor.** 2.9 pF puts int1's crossover at 13 MHz at
   code 4, and 4.2 kOhm puts the zero near the second pole at codes 0 and 7. Because
   the bias follows the code, the differential margin stays between 66.6 and 75.9
