@@ -53,63 +53,63 @@ XSSLOWNP SLOWN MODE SUMN VDDA sg13_lv_pmos w=21u l=0.13u ng=5
 * whenever the OTA changes.
 
 * capacitor bank, P side
-XCBP SUMP OUTP cap_cmim w=42.23u l=42.23u
-XC1P SUMP LEGP1 cap_cmim w=13.80u l=13.80u
+XCBP SUMP OUTP cap_cmim w=43.05u l=43.05u
+XC1P SUMP LEGP1 cap_cmim w=13.62u l=13.62u
 XS1PN LEGP1 TH1 OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS1PP LEGP1 THB1 OUTP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS1PH LEGP1 TH1 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC2P SUMP LEGP2 cap_cmim w=14.47u l=14.47u
+XC2P SUMP LEGP2 cap_cmim w=14.28u l=14.28u
 XS2PN LEGP2 TH2 OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS2PP LEGP2 THB2 OUTP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS2PH LEGP2 TH2 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC3P SUMP LEGP3 cap_cmim w=15.17u l=15.17u
+XC3P SUMP LEGP3 cap_cmim w=14.97u l=14.97u
 XS3PN LEGP3 TH3 OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS3PP LEGP3 THB3 OUTP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS3PH LEGP3 TH3 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC4P SUMP LEGP4 cap_cmim w=15.91u l=15.91u
+XC4P SUMP LEGP4 cap_cmim w=15.70u l=15.70u
 XS4PN LEGP4 TH4 OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS4PP LEGP4 THB4 OUTP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS4PH LEGP4 TH4 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC5P SUMP LEGP5 cap_cmim w=16.69u l=16.69u
+XC5P SUMP LEGP5 cap_cmim w=16.46u l=16.46u
 XS5PN LEGP5 TH5 OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS5PP LEGP5 THB5 OUTP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS5PH LEGP5 TH5 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC6P SUMP LEGP6 cap_cmim w=17.50u l=17.50u
+XC6P SUMP LEGP6 cap_cmim w=17.26u l=17.26u
 XS6PN LEGP6 TH6 OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS6PP LEGP6 THB6 OUTP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS6PH LEGP6 TH6 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC7P SUMP LEGP7 cap_cmim w=18.35u l=18.35u
+XC7P SUMP LEGP7 cap_cmim w=18.10u l=18.10u
 XS7PN LEGP7 TH7 OUTP VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS7PP LEGP7 THB7 OUTP VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS7PH LEGP7 TH7 SUMP VDDA sg13_lv_pmos w=0.5u l=0.13u
 
 * capacitor bank, N side
-XCBN SUMN OUTN cap_cmim w=42.23u l=42.23u
-XC1N SUMN LEGN1 cap_cmim w=13.80u l=13.80u
+XCBN SUMN OUTN cap_cmim w=43.05u l=43.05u
+XC1N SUMN LEGN1 cap_cmim w=13.62u l=13.62u
 XS1NN LEGN1 TH1 OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS1NP LEGN1 THB1 OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS1NH LEGN1 TH1 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC2N SUMN LEGN2 cap_cmim w=14.47u l=14.47u
+XC2N SUMN LEGN2 cap_cmim w=14.28u l=14.28u
 XS2NN LEGN2 TH2 OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS2NP LEGN2 THB2 OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS2NH LEGN2 TH2 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC3N SUMN LEGN3 cap_cmim w=15.17u l=15.17u
+XC3N SUMN LEGN3 cap_cmim w=14.97u l=14.97u
 XS3NN LEGN3 TH3 OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS3NP LEGN3 THB3 OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS3NH LEGN3 TH3 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC4N SUMN LEGN4 cap_cmim w=15.91u l=15.91u
+XC4N SUMN LEGN4 cap_cmim w=15.70u l=15.70u
 XS4NN LEGN4 TH4 OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS4NP LEGN4 THB4 OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS4NH LEGN4 TH4 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC5N SUMN LEGN5 cap_cmim w=16.69u l=16.69u
+XC5N SUMN LEGN5 cap_cmim w=16.46u l=16.46u
 XS5NN LEGN5 TH5 OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS5NP LEGN5 THB5 OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS5NH LEGN5 TH5 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC6N SUMN LEGN6 cap_cmim w=17.50u l=17.50u
+XC6N SUMN LEGN6 cap_cmim w=17.26u l=17.26u
 XS6NN LEGN6 TH6 OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS6NP LEGN6 THB6 OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS6NH LEGN6 TH6 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
-XC7N SUMN LEGN7 cap_cmim w=18.35u l=18.35u
+XC7N SUMN LEGN7 cap_cmim w=18.10u l=18.10u
 XS7NN LEGN7 TH7 OUTN VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XS7NP LEGN7 THB7 OUTN VDDA sg13_lv_pmos w=8u l=0.13u ng=2
 XS7NH LEGN7 TH7 SUMN VDDA sg13_lv_pmos w=0.5u l=0.13u
