@@ -84,19 +84,20 @@ XMLN VREFN LO REF VSS sg13_lv_nmos w=40u l=0.13u ng=8
 XMLP VREFN LOB REF VDDA sg13_lv_pmos w=50u l=0.13u ng=10
 .ends dac_fast_switch
 
-* Cff bank from equal units: 29 at the base and thermometer legs of 3 3 3 4 4 4 5, which
-* hold every code within 0.7% of cnom * 1.096^code / 1.413. The unit is a square cmim of
+* Cff bank from equal units of cnom / 55.886: 39 at the base and thermometer legs of 4 4 5 5
+* 6 6 7, which hold Cff/C2 within 0.34% at every code of the second integrator's bank
+* (scripts/trim_legs.py picks the fewest units within 0.35%). The unit is a square cmim of
 * 1.5 fF/um2 and 40 aF/um of edge.
 .subckt dac_fast_bank FB REF TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VSS cnom=0.66p
-.param side = {(sqrt(0.0256 + 6e15 * cnom / 1.413 / 29) - 0.16) / 3 * 1u}
-XC0 FB REF cap_cmim w={side} l={side} m=29
-XL1 FB REF TH1 THB1 VDDA VSS dac_fast_trim side={side} units=3
-XL2 FB REF TH2 THB2 VDDA VSS dac_fast_trim side={side} units=3
-XL3 FB REF TH3 THB3 VDDA VSS dac_fast_trim side={side} units=3
-XL4 FB REF TH4 THB4 VDDA VSS dac_fast_trim side={side} units=4
-XL5 FB REF TH5 THB5 VDDA VSS dac_fast_trim side={side} units=4
-XL6 FB REF TH6 THB6 VDDA VSS dac_fast_trim side={side} units=4
-XL7 FB REF TH7 THB7 VDDA VSS dac_fast_trim side={side} units=5
+.param side = {(sqrt(0.0256 + 6e15 * cnom / 55.886) - 0.16) / 3 * 1u}
+XC0 FB REF cap_cmim w={side} l={side} m=39
+XL1 FB REF TH1 THB1 VDDA VSS dac_fast_trim side={side} units=4
+XL2 FB REF TH2 THB2 VDDA VSS dac_fast_trim side={side} units=4
+XL3 FB REF TH3 THB3 VDDA VSS dac_fast_trim side={side} units=5
+XL4 FB REF TH4 THB4 VDDA VSS dac_fast_trim side={side} units=5
+XL5 FB REF TH5 THB5 VDDA VSS dac_fast_trim side={side} units=6
+XL6 FB REF TH6 THB6 VDDA VSS dac_fast_trim side={side} units=6
+XL7 FB REF TH7 THB7 VDDA VSS dac_fast_trim side={side} units=7
 .ends dac_fast_bank
 
 * Switch each trim leg at its driven plate, which sits at a reference, never at mid-rail.

@@ -14,6 +14,8 @@ from ocadel.design import C2_F  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 BANKS = {"first": ROOT / "circuits/int1.spice", "second": ROOT / "circuits/int2.spice"}
 MODES = {1: "40 kHz", 0: "10 kHz"}
+# Hold the Cff bank to 0.35%, which leaves margin under the 0.5% that Cff/C2 may move.
+CFF_LIMIT = 0.0035
 
 
 def log_text(path):
@@ -93,6 +95,9 @@ def main(argv=None):
         fractions = np.array(drawn) / C2_F
         print("trim_legs: Cff bank, multiples of cnom for the base and legs 1 to 7 (Cff/C2 fixed): "
               + " ".join(f"{f:.5f}" for f in fractions))
+        counts, worst, unit = placement.unit_bank(fractions, CFF_LIMIT)
+        print(f"trim_legs: Cff bank in equal units of cnom / {1 / unit:.3f}: {' '.join(map(str, counts))} "
+              f"({sum(counts)} units), every code within {100 * worst:.2f}%")
         if args.write:
             for name, path in banks.items():
                 rewrite(path, new[name])

@@ -133,3 +133,42 @@ def place(laws, points=121):
 def legs_of(totals):
     """Base and leg capacitances of a bank whose code k connects legs 1 to k."""
     return np.diff(np.concatenate(([0.0], totals)))
+
+
+def unit_error(counts, fractions):
+    """Worst relative error of an equal-unit bank against the law at every code, with the best unit.
+
+    Returns (worst, unit), the unit in the fractions' own scale.
+    """
+    counts, fractions = np.asarray(counts, float), np.asarray(fractions, float)
+    if counts.shape != fractions.shape or np.any(counts < 1) or np.any(fractions <= 0):
+        raise PlacementError("unit counts and fractions must be positive and of one length")
+    ratio = np.cumsum(counts) / np.cumsum(fractions)
+    unit = 2 / (ratio.max() + ratio.min())
+    return float((ratio.max() - ratio.min()) / (ratio.max() + ratio.min())), float(unit)
+
+
+def unit_bank(fractions, limit, most=400, tries=400):
+    """Fewest equal units for a base and legs whose every code follows `fractions` within `limit`.
+
+    Returns (counts, worst, unit). For each base count the unit is scanned over
+    the half-unit either side, and the totals are rounded at every code.
+    """
+    fractions = np.asarray(fractions, float)
+    if len(fractions) < 2 or np.any(fractions <= 0) or not 0 < limit < 0.5:
+        raise PlacementError("the unit bank needs positive fractions and a limit between 0 and 0.5")
+    totals = np.cumsum(fractions)
+    best = None
+    for base in range(1, most + 1):
+        for unit in np.linspace(totals[0] / (base + 0.5), totals[0] / (base - 0.5), tries)[1:-1]:
+            codes = np.round(totals / unit)
+            counts = np.diff(np.concatenate(([0.0], codes)))
+            if codes[0] != base or np.any(counts < 1):
+                continue
+            worst, _ = unit_error(counts, fractions)
+            if best is None or worst < best[1]:
+                best = (counts.astype(int).tolist(), worst)
+        if best is not None and best[1] <= limit:
+            return best[0], best[1], unit_error(best[0], fractions)[1]
+        best = None
+    raise PlacementError(f"no bank of up to {most} base units holds every code within {100 * limit:.2f}%")

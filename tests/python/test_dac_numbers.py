@@ -29,13 +29,13 @@ def test_reads_every_leg():
         assert legs[name]["segments"] == 20
         assert legs[name]["length"] == pytest.approx(893.2)
         assert legs[name]["cnom"] == pytest.approx(0.996e-12)
-    assert legs["XP1"]["units"] == [29, 3, 3, 3, 4, 4, 4, 5]
+    assert legs["XP1"]["units"] == [39, 4, 4, 5, 5, 6, 6, 7]
 
 
 def test_unit_side_follows_cnom():
     legs = read_dac(SOURCE)
-    assert legs["XP1"]["side"] == pytest.approx(unit_side(1.263e-12 / 1.413 / 29), abs=0.006)
-    assert legs["XP0"]["side"] == pytest.approx(unit_side(0.996e-12 / 1.413 / 29), abs=0.006)
+    assert legs["XP1"]["side"] == pytest.approx(unit_side(1.263e-12 / 55.886), abs=0.006)
+    assert legs["XP0"]["side"] == pytest.approx(unit_side(0.996e-12 / 55.886), abs=0.006)
     assert legs["XP1"]["side"] > legs["XP0"]["side"]
 
 
@@ -50,11 +50,11 @@ def test_new_calculator_numbers_need_no_layout_edit():
 
 def test_counts_segments_and_units():
     text = SOURCE.replace("XR5 M4 B VSS rsil w=0.5u l={seg}", "XR5 M4 M5 VSS rsil w=0.5u l={seg}\nXR6 M5 B VSS rsil w=0.5u l={seg}")
-    text = text.replace("XC0 FB REF cap_cmim w={side} l={side} m=29", "XC0 FB REF cap_cmim w={side} l={side} m=31")
+    text = text.replace("XC0 FB REF cap_cmim w={side} l={side} m=39", "XC0 FB REF cap_cmim w={side} l={side} m=41")
     legs = read_dac(text)
     assert legs["XN0"]["segments"] == 24
     assert legs["XN1"]["segments"] == 4
-    assert legs["XN0"]["units"][0] == 31
+    assert legs["XN0"]["units"][0] == 41
 
 
 @pytest.mark.parametrize("broken", [

@@ -103,6 +103,42 @@ def test_legs_of_known_answer():
     assert placement.legs_of(np.array([5.0, 6.0, 7.5])) == pytest.approx([5.0, 1.0, 1.5])
 
 
+def test_unit_error_known_answer():
+    # codes at 10, 11 and 13 units against a law of 10, 11 and 12.5
+    worst, unit = placement.unit_error([10, 1, 2], [10.0, 1.0, 1.5])
+    assert worst == pytest.approx(0.04 / 2.04)
+    assert unit == pytest.approx(2 / 2.04)
+    assert placement.unit_error([5, 1, 1], [1.0, 0.2, 0.2]) == pytest.approx((0.0, 0.2))
+    with pytest.raises(PlacementError):
+        placement.unit_error([10, 0, 2], [10.0, 1.0, 1.5])
+    with pytest.raises(PlacementError):
+        placement.unit_error([10, 1], [10.0, 1.0, 1.5])
+
+
+def test_unit_bank_finds_an_exact_bank():
+    counts, worst, unit = placement.unit_bank(np.array([29, 3, 3, 4, 4, 5]) * 0.01, 1e-6)
+    assert counts == [29, 3, 3, 4, 4, 5] and worst == pytest.approx(0.0, abs=1e-12)
+    assert unit == pytest.approx(0.01)
+
+
+def test_unit_bank_fewest_units_within_the_limit():
+    fractions = 0.7 * 1.1 ** np.arange(8)
+    fractions = np.diff(np.concatenate(([0.0], fractions)))
+    loose, _, _ = placement.unit_bank(fractions, 0.01)
+    tight, worst, unit = placement.unit_bank(fractions, 0.003)
+    assert worst <= 0.003 and sum(tight) > sum(loose)
+    # no bank with a smaller base holds the tight limit
+    with pytest.raises(PlacementError):
+        placement.unit_bank(fractions, 0.003, most=tight[0] - 1)
+    assert placement.unit_error(tight, fractions) == pytest.approx((worst, unit))
+
+
+@pytest.mark.parametrize("fractions, limit", [([0.7, -0.1, 0.1], 0.005), ([0.7], 0.005), ([0.7, 0.1], 0.0)])
+def test_unit_bank_rejects_garbled_input(fractions, limit):
+    with pytest.raises(PlacementError):
+        placement.unit_bank(fractions, limit)
+
+
 REFERENCE = {"int1.spice": 8.1e-12, "int2.spice": 4.0e-12}
 
 
