@@ -210,28 +210,64 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
 
 ## Trim
 
-- **Codes short of the span at two crossings.** At slow, 85 C (ss, wcs, 1.08 V) the
-  smallest code left the first cut at 9.6% (10.0% with the settled search below) and
-  at fast, 0 C (ff, bcs, 1.32 V) the largest code at 5.5%, both in the 40 kHz mode
-  (`trim` bench). The passives alone span 2.09 in RC between those two corners, and
-  the bank, centred on 0.742 to 1.413 of nominal in steps of 1.096, spanned only 1.82
-  (40 kHz) to 1.88 (10 kHz) in effective RC. Its steps are compressed in the 40 kHz
-  mode because the OTA's finite bandwidth adds an unswitched share to the effective
-  capacitance, 0.52 pF on the first integrator and 0.36 pF on the second (0.13 and
-  0.08 pF in the 10 kHz mode). `scripts/trim_legs.py` now fits that law at both ends
-  of the span and places the eight codes in equal ratio steps of the effective
-  capacitance. After the placement the 40 kHz mode measures 5.05% at slow_hot and
-  4.97% at fast_cold, and the 10 kHz mode 2.8% and 3.7% (`make crossings`, every
-  code measured). The trim row's own search reads 4.90% and 4.97% there. The fit
-  predicted 4.96% as the best that one bank can do for both modes with the present
-  OTA (4.91% with unequal steps), because the 40 kHz mode's share compresses its
-  steps. The row stays in `signoff/pending` until the OTA's bandwidth tracks the
-  trimmed capacitors, which makes the share scale with the code, and the placement
-  is run again. The Cff bank in the core must follow the second integrator's bank so
-  that Cff/C2 stays fixed; until it does, a3 is 1.7% high at code 4 and 5.6% high
-  at code 0. On a copy whose Cff bank follows, the impulse bench reads 9.35% at
-  slow, 85 C and 6.80% at ff_wcs_hot in the 40 kHz mode, where the committed core
-  stops on a baseline that steps by 0.5 units in the first clock.
+- **Codes short of the span at two crossings (first OTA).** At slow, 85 C (ss, wcs,
+  1.08 V) the smallest code left 9.6% and at fast, 0 C (ff, bcs, 1.32 V) the largest
+  code 5.5%, both in the 40 kHz mode (`trim` bench). The passives alone span 2.09 in
+  RC between those two corners, and the OTA's finite bandwidth added an unswitched
+  share of 0.52 pF (first integrator) and 0.36 pF (second) to the 40 kHz mode's
+  effective capacitance, which compressed its steps. `scripts/trim_legs.py` fits
+  that law at both ends of the span and places the eight codes in equal ratio steps
+  of the effective capacitance. On the first OTA one bank could not go under about
+  4.9% in both modes (4.90% at slow, 85 C and 4.97% at fast, 0 C).
+- **Bank placed on the first OTA, 5.3% on the redesigned one.** The redesigned OTA
+  scales its bias with the trim code, so its bandwidth follows the trimmed
+  capacitors, and the unswitched share fell to 0.07 pF on the first integrator and
+  0.07 to 0.09 pF on the second in the 40 kHz mode (0.02 pF in the 10 kHz mode).
+  The old bank then spanned too little at the fast end: 5.07% and 5.34% at code 7,
+  fast_cold, 40 kHz mode. The placement was run again on sweeps of every code at
+  both ends (`signoff sim benches/crossings.toml trim --corner slow_hot --at sweep=1
+  --at temp=85`, and fast_cold at 0 C, schematic blocks with the extracted core).
+  It gives the values below, with a predicted worst residual of 4.71% (first
+  integrator) and 4.76% (second).
+
+  | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+  |---|---|---|---|---|---|---|---|---|
+  | C1 (pF) | 5.642 | 6.202 | 6.817 | 7.493 | 8.235 | 9.050 | 9.946 | 10.929 |
+  | C2 (pF) | 2.787 | 3.068 | 3.376 | 3.715 | 4.087 | 4.496 | 4.946 | 5.440 |
+
+- **Cff bank off the new C2 law.** The Cff bank (29 units at the base, legs of 3 3
+  3 4 4 4 5) followed the first C2 law, cnom x 1.096^code / 1.413. The C2 bank now
+  steps by 1.0999 to 1.1006 from 0.6967 of nominal. `scripts/trim_legs.py` picks the
+  fewest equal units that hold Cff/C2 within 0.35% at every code: 39 at the base and
+  legs of 4 4 5 5 6 6 7 (76 units a bank, unit cnom / 55.886), which hold 0.34%.
+  The smallest bank within 0.5% (30 at the base, 58 units) would leave no margin.
+- **Search reads the end codes off after a jump.** The `trim` row on the new
+  placement (`signoff sim signoff/ocadel.toml trim --corner tt`, slow and fast,
+  schematic blocks with the extracted core) reads:
+
+  | Corner | 40 kHz code | 40 kHz residual | 10 kHz code | 10 kHz residual |
+  |---|---|---|---|---|
+  | tt, 0 C | 5 | 2.41% | 5 | 4.12% |
+  | tt, 85 C | 2 | 0.49% | 2 | 0.68% |
+  | slow, 0 C | 2 | 1.54% | 2 | 1.19% |
+  | slow, 85 C | 0 | 4.22% | 0 | 4.65% |
+  | fast, 0 C | 7 | 5.03% | 7 | 3.33% |
+  | fast, 85 C | 5 | 1.55% | 5 | 3.63% |
+
+  Fast, 0 C is the fast_cold crossing, where the placement predicted 4.71% and
+  4.76% at code 7. The same corner with every code measured in turn (`--at sweep=1
+  --at temp=0`) reads 0.9531 and 0.9526 at code 7, a residual of 4.74%, but the
+  search reaches code 7 from code 4 and reads 0.9515 and 0.9498. At slow, 85 C the
+  search reaches code 0 from code 4 and reads 1.0422, 0.43% above the law. Both
+  errors push the ends outwards, in the 40 kHz mode, where the OTA's bandwidth
+  stretch is largest, and in the direction of the previous code's stretch. So the
+  measured slope still carries part of the previous code. The likely part is the
+  OTA's bias, which now follows the code through its diode legs and has not settled
+  3.9 periods after a jump of three or four codes. That part was not isolated in a
+  bench of its own. The placement has under 0.1% left at both binding ends (fast
+  40 kHz and slow 10 kHz), so no bank can absorb the 0.3%. The row stays in
+  `signoff/pending` until the search lets the code settle after a jump, or the bias
+  settles within the first window.
 - **Search windows too early at the slow corner.** The first search read each slope
   1.4 periods after the DAC edge and 0.8 periods after the input step. At ss, 1.08 V,
   85 C the second integrator settles with a tail of about 50 ns, which moved its ratio
