@@ -261,13 +261,16 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
   search reaches code 0 from code 4 and reads 1.0422, 0.43% above the law. Both
   errors push the ends outwards, in the 40 kHz mode, where the OTA's bandwidth
   stretch is largest, and in the direction of the previous code's stretch. So the
-  measured slope still carries part of the previous code. The likely part is the
-  OTA's bias, which now follows the code through its diode legs and has not settled
-  3.9 periods after a jump of three or four codes. That part was not isolated in a
-  bench of its own. The placement has under 0.1% left at both binding ends (fast
-  40 kHz and slow 10 kHz), so no bank can absorb the 0.3%. The row stays in
-  `signoff/pending` until the search lets the code settle after a jump, or the bias
-  settles within the first window.
+  measured slope still carries part of the previous code. A scratch copy of the
+  search that holds code 7 for three segments after code 4 (fast, 0 C, 40 kHz mode)
+  reads 0.9515 and 0.9498, then 0.9538 and 0.9546, then 0.9545 and 0.9550, so the
+  code settles with a time constant of about 0.3 us and the settled residual there
+  is 4.5%. The likely part is the OTA's bias, which now follows the code through its
+  diode legs. That part was not isolated in a bench of its own. The placement has
+  under 0.1% left at both binding ends (fast 40 kHz and slow 10 kHz), so no bank
+  can absorb the 0.3%. The row stays in `signoff/pending` until the search lets
+  each new code settle for a segment before it measures, or the bias settles
+  within the first window.
 - **Search windows too early at the slow corner.** The first search read each slope
   1.4 periods after the DAC edge and 0.8 periods after the input step. At ss, 1.08 V,
   85 C the second integrator settles with a tail of about 50 ns, which moved its ratio
