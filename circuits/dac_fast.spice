@@ -1,9 +1,11 @@
 * fast dac
-.subckt dac_fast B BB FBP FBN MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS cff1=1.263p cff0=0.996p
-* Rfast and Cff of each mode are the calculator's, from `make pulses` at tt: a2 2.482 and
-* a3 1.684 in the 40 kHz mode, a2 2.147 and a3 1.328 in the 10 kHz mode. The pulses
-* include the integrators' settling (lags of 0.16 T and 0.27 T in the 40 kHz mode), and
-* the 10 kHz Rfast is 0.16 T late on its own. Rfast scales with each mode's Rint2.
+.subckt dac_fast B BB FBP FBN MODE TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS cff1=1.119p cff0=0.977p
+* Rfast and Cff of each mode are the calculator's, from `make pulses` at tt on the
+* extracted core (run of 2026-12-21, trim code 4 in both modes): a2 2.378 and a3 1.491
+* in the 40 kHz mode, a2 2.123 and a3 1.303 in the 10 kHz mode. The pulses include the
+* integrators' settling (lags of 0.115 T and 0.200 T in the 40 kHz mode, 0.030 T and
+* 0.040 T in the 10 kHz mode). The 40 kHz copies started at VCM, because their
+* operating point did not converge. Rfast scales with each mode's Rint2.
 * layout/core.py reads cff1, cff0, the seg values and the segment and unit counts below.
 
 * mode select
@@ -22,24 +24,24 @@ XHB0 BB MODEB HB0 VDDA VSS dac_fast_nand2
 XL0 BB MODE L0 VDDA VSS dac_fast_nor2
 XLB0 B MODEB LB0 VDDA VSS dac_fast_nand2
 
-* 40 kHz legs, 48.7 k and cff1 a side
+* 40 kHz legs, 50.8 k and cff1 a side
 XP1 H1 HB1 L1 LB1 FBP TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS dac_fast_leg1
-+ seg=903.1u cnom={cff1}
++ seg=941.7u cnom={cff1}
 XN1 L1 LB1 H1 HB1 FBN TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS dac_fast_leg1
-+ seg=903.1u cnom={cff1}
++ seg=941.7u cnom={cff1}
 
-* 10 kHz legs, 240.6 k and cff0 a side
+* 10 kHz legs, 243.3 k and cff0 a side
 XP0 H0 HB0 L0 LB0 FBP TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS dac_fast_leg0
-+ seg=893.2u cnom={cff0}
++ seg=903.3u cnom={cff0}
 XN0 L0 LB0 H0 HB0 FBN TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS dac_fast_leg0
-+ seg=893.2u cnom={cff0}
++ seg=903.3u cnom={cff0}
 .ends dac_fast
 
 * One leg drives its Rfast and Cff bank from the reference end. HI takes it to VREFP,
 * LO to VREFN, and a deselected leg has both switches off. Rfast is four quarters (R1 to
 * R3 between them), each of segments no longer than the rsil PCell's 1 mm.
 .subckt dac_fast_leg1 HI HIB LO LOB FB TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS
-+ seg=903.1u cnom=1.263p
++ seg=941.7u cnom=1.119p
 XS HI HIB LO LOB REF VREFP VREFN VDDA VSS dac_fast_switch
 XR1 REF R1 VSS dac_fast_quarter1 seg={seg}
 XR2 R1 R2 VSS dac_fast_quarter1 seg={seg}
@@ -49,7 +51,7 @@ XC FB REF TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VS
 .ends dac_fast_leg1
 
 .subckt dac_fast_leg0 HI HIB LO LOB FB TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VREFP VREFN VDDA VSS
-+ seg=893.2u cnom=0.996p
++ seg=903.3u cnom=0.977p
 XS HI HIB LO LOB REF VREFP VREFN VDDA VSS dac_fast_switch
 XR1 REF R1 VSS dac_fast_quarter0 seg={seg}
 XR2 R1 R2 VSS dac_fast_quarter0 seg={seg}
@@ -59,12 +61,12 @@ XC FB REF TH1 TH2 TH3 TH4 TH5 TH6 TH7 THB1 THB2 THB3 THB4 THB5 THB6 THB7 VDDA VS
 .ends dac_fast_leg0
 
 * quarter of a 40 kHz leg
-.subckt dac_fast_quarter1 A B VSS seg=903.1u
+.subckt dac_fast_quarter1 A B VSS seg=941.7u
 XR1 A B VSS rsil w=0.5u l={seg}
 .ends dac_fast_quarter1
 
 * quarter of a 10 kHz leg
-.subckt dac_fast_quarter0 A B VSS seg=893.2u
+.subckt dac_fast_quarter0 A B VSS seg=903.3u
 XR1 A M1 VSS rsil w=0.5u l={seg}
 XR2 M1 M2 VSS rsil w=0.5u l={seg}
 XR3 M2 M3 VSS rsil w=0.5u l={seg}

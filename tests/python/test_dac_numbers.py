@@ -23,25 +23,25 @@ def test_reads_every_leg():
     assert sorted(legs) == ["XN0", "XN1", "XP0", "XP1"]
     for name in ("XP1", "XN1"):
         assert legs[name]["segments"] == 4
-        assert legs[name]["length"] == pytest.approx(903.1)
-        assert legs[name]["cnom"] == pytest.approx(1.263e-12)
+        assert legs[name]["length"] == pytest.approx(941.7)
+        assert legs[name]["cnom"] == pytest.approx(1.119e-12)
     for name in ("XP0", "XN0"):
         assert legs[name]["segments"] == 20
-        assert legs[name]["length"] == pytest.approx(893.2)
-        assert legs[name]["cnom"] == pytest.approx(0.996e-12)
+        assert legs[name]["length"] == pytest.approx(903.3)
+        assert legs[name]["cnom"] == pytest.approx(0.977e-12)
     assert legs["XP1"]["units"] == [39, 4, 4, 5, 5, 6, 6, 7]
 
 
 def test_unit_side_follows_cnom():
     legs = read_dac(SOURCE)
-    assert legs["XP1"]["side"] == pytest.approx(unit_side(1.263e-12 / 55.886), abs=0.006)
-    assert legs["XP0"]["side"] == pytest.approx(unit_side(0.996e-12 / 55.886), abs=0.006)
+    assert legs["XP1"]["side"] == pytest.approx(unit_side(1.119e-12 / 55.886), abs=0.006)
+    assert legs["XP0"]["side"] == pytest.approx(unit_side(0.977e-12 / 55.886), abs=0.006)
     assert legs["XP1"]["side"] > legs["XP0"]["side"]
 
 
 def test_new_calculator_numbers_need_no_layout_edit():
-    text = SOURCE.replace("cff1=1.263p cff0=0.996p", "cff1=0.996p cff0=1.263p")
-    text = text.replace("seg=903.1u", "seg=700u")
+    text = SOURCE.replace("cff1=1.119p cff0=0.977p", "cff1=0.977p cff0=1.119p")
+    text = text.replace("seg=941.7u", "seg=700u")
     legs = read_dac(text)
     assert legs["XP1"]["length"] == pytest.approx(700.0)
     assert legs["XP0"]["side"] == pytest.approx(read_dac(SOURCE)["XP1"]["side"])
@@ -60,7 +60,7 @@ def test_counts_segments_and_units():
 @pytest.mark.parametrize("broken", [
     "",
     SOURCE.replace(".subckt dac_fast_bank", ".subckt dac_fast_bunk"),
-    SOURCE.replace("seg=893.2u", "seg=abc"),
+    SOURCE.replace("seg=903.3u", "seg=abc"),
     SOURCE.replace("XL7 FB REF TH7", "* XL7 FB REF TH7"),
     SOURCE.replace("XN0 L0", "XQ0 L0"),
 ])
