@@ -349,6 +349,23 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
 
   The bench runner therefore keeps its retry: a deck that stops this way runs again
   with a step limit of T/51, then T/53, and each retry is written in the bench log.
+- **Fast path off after the OTA redesign.** The faster integrators of the new OTA
+  (lags of 0.115 T and 0.200 T at tt, code 4, in the 40 kHz mode, against 0.16 T
+  and 0.27 T before) and the new C2 bank moved the calculator's coefficients. `make
+  pulses` on the extracted core at tt gives a2 2.378 and a3 1.491 in the 40 kHz mode
+  (2.482 and 1.684 before) and a2 2.123 and a3 1.303 in the 10 kHz mode (2.147 and
+  1.328). Rfast is 54.76 kOhm and 245.33 kOhm, drawn as segments of 941.7 um and
+  903.3 um (each mode's Rint2 length scaled by Rfast / Rint2), and Cff is 1.119 pF
+  and 0.977 pF. The core grew from 913 to 952 um in width.
+- **Operating point of the 40 kHz copies not found.** In that run the first
+  operating point of `benches/loop_filter.sp` (both copies closed by bench
+  inductors) failed gmin and source stepping in the 40 kHz mode ("singular matrix:
+  check node xdac1a.p0c") and its transient fallback ran 14 CPU minutes without an
+  end, so it was stopped and the bench started both copies at VCM, as it does after
+  any failed point. The 10 kHz point converged. The calculator's time-domain check
+  then leaves 0.114 in l[1..12] in the 40 kHz mode against 0.005 in the 10 kHz
+  mode. The runner has no time limit on that point, so the bench needs one before
+  `make pulses` can run unattended.
 - **Fast path short by 0.7 units at sample 1.** The coefficients from the DAC-side
   pulses left impulse sample 1 at 1.3 instead of 2 (9.5% at tt). The integrators
   settle with a time constant of 0.16 T and 0.24 T in the 40 kHz mode, because the
