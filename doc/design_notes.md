@@ -268,9 +268,12 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
   is 4.5%. The likely part is the OTA's bias, which now follows the code through its
   diode legs. That part was not isolated in a bench of its own. The placement has
   under 0.1% left at both binding ends (fast 40 kHz and slow 10 kHz), so no bank
-  can absorb the 0.3%. The row stays in `signoff/pending` until the search lets
-  each new code settle for a segment before it measures, or the bias settles
-  within the first window.
+  can absorb the 0.3% at the steps that it chose. A placement that allows half
+  steps up to 4.79% instead of the smallest worst residual would widen the span by
+  about 1% (first integrator) and 0.4% (second), enough for the search's reading,
+  but every middle code would then sit near the limit. It was not tried. The row
+  stays in `signoff/pending` until the search lets each new code settle for a
+  segment before it measures, or the bias settles within the first window.
 - **Search windows too early at the slow corner.** The first search read each slope
   1.4 periods after the DAC edge and 0.8 periods after the input step. At ss, 1.08 V,
   85 C the second integrator settles with a tail of about 50 ns, which moved its ratio
@@ -364,8 +367,13 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
   end, so it was stopped and the bench started both copies at VCM, as it does after
   any failed point. The 10 kHz point converged. The calculator's time-domain check
   then leaves 0.114 in l[1..12] in the 40 kHz mode against 0.005 in the 10 kHz
-  mode. The runner has no time limit on that point, so the bench needs one before
-  `make pulses` can run unattended.
+  mode. The bench waits on that point without a bound, so `make pulses` cannot run
+  unattended until the point converges or is bounded.
+- **Swing after the new fast path.** `signoff sim signoff/ocadel.toml dc` on the
+  extracted core reads 0.2459 V (vin -0.5) and 0.2605 V (+0.5) at tt, and 0.2629 V
+  and 0.2548 V at fast, 85 C, against the 0.3 V limit and the 0.27 V that keeps 10%
+  margin. The same runs read 437 uW at tt and 599 uW at fast, 85 C (code 5) against
+  the power row's 500 uW.
 - **Fast path short by 0.7 units at sample 1.** The coefficients from the DAC-side
   pulses left impulse sample 1 at 1.3 instead of 2 (9.5% at tt). The integrators
   settle with a time constant of 0.16 T and 0.24 T in the 40 kHz mode, because the
