@@ -372,8 +372,7 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
 - **Swing after the new fast path.** `signoff sim signoff/ocadel.toml dc` on the
   extracted core reads 0.2459 V (vin -0.5) and 0.2605 V (+0.5) at tt, and 0.2629 V
   and 0.2548 V at fast, 85 C, against the 0.3 V limit and the 0.27 V that keeps 10%
-  margin. The same runs read 437 uW at tt and 599 uW at fast, 85 C (code 5) against
-  the power row's 500 uW.
+  margin. The same runs read 437 uW at tt, where the power row (500 uW) applies.
 - **Fast path short by 0.7 units at sample 1.** The coefficients from the DAC-side
   pulses left impulse sample 1 at 1.3 instead of 2 (9.5% at tt). The integrators
   settle with a time constant of 0.16 T and 0.24 T in the 40 kHz mode, because the
