@@ -359,7 +359,9 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
   (2.482 and 1.684 before) and a2 2.123 and a3 1.303 in the 10 kHz mode (2.147 and
   1.328). Rfast is 54.76 kOhm and 245.33 kOhm, drawn as segments of 941.7 um and
   903.3 um (each mode's Rint2 length scaled by Rfast / Rint2), and Cff is 1.119 pF
-  and 0.977 pF. The core grew from 913 to 952 um in width.
+  and 0.977 pF. The core grew from 913 to 952 um in width and holds 304 Cff units.
+  `signoff run signoff/core.toml -j 2` on the redrawn core ends SIGNOFF PASS (DRC
+  and LVS clean, quantizer row 4.27 ns at worst against 5 ns, 0.162 mm2).
 - **Operating point of the 40 kHz copies not found.** In that run the first
   operating point of `benches/loop_filter.sp` (both copies closed by bench
   inductors) failed gmin and source stepping in the 40 kHz mode ("singular matrix:
