@@ -242,27 +242,30 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
   legs of 4 4 5 5 6 6 7 (76 units a bank, unit cnom / 55.886), which hold 0.34%.
   The smallest bank within 0.5% (30 at the base, 58 units) would leave no margin.
 - **Search reads the end codes off after a jump.** The `trim` row on the new
-  placement (`signoff sim signoff/ocadel.toml trim --corner tt`, slow and fast,
-  schematic blocks with the extracted core) reads:
+  placement with the final Cff units, Rfast and Cff (`signoff sim
+  signoff/ocadel.toml trim --corner tt`, slow and fast, schematic blocks with the
+  extracted core) reads:
 
   | Corner | 40 kHz code | 40 kHz residual | 10 kHz code | 10 kHz residual |
   |---|---|---|---|---|
-  | tt, 0 C | 5 | 2.41% | 5 | 4.12% |
-  | tt, 85 C | 2 | 0.49% | 2 | 0.68% |
-  | slow, 0 C | 2 | 1.54% | 2 | 1.19% |
-  | slow, 85 C | 0 | 4.22% | 0 | 4.65% |
-  | fast, 0 C | 7 | 5.03% | 7 | 3.33% |
+  | tt, 0 C | 5 | 2.40% | 5 | 4.11% |
+  | tt, 85 C | 2 | 0.60% | 2 | 0.68% |
+  | slow, 0 C | 2 | 1.54% | 2 | 1.20% |
+  | slow, 85 C | 0 | 4.22% | 0 | 4.66% |
+  | fast, 0 C | 7 | 5.09% | 7 | 3.33% |
   | fast, 85 C | 5 | 1.55% | 5 | 3.63% |
 
   Fast, 0 C is the fast_cold crossing, where the placement predicted 4.71% and
   4.76% at code 7. The same corner with every code measured in turn (`--at sweep=1
-  --at temp=0`) reads 0.9531 and 0.9526 at code 7, a residual of 4.74%, but the
-  search reaches code 7 from code 4 and reads 0.9515 and 0.9498. At slow, 85 C the
+  --at temp=0`, run before the new Rfast and Cff) reads 0.9531 and 0.9526 at code
+  7, a residual of 4.74%, but the search reaches code 7 from code 4 and reads 0.9515
+  and 0.9498 (0.9515 and 0.9491 with the final fast DAC). At slow, 85 C the
   search reaches code 0 from code 4 and reads 1.0422, 0.43% above the law. Both
   errors push the ends outwards, in the 40 kHz mode, where the OTA's bandwidth
   stretch is largest, and in the direction of the previous code's stretch. So the
   measured slope still carries part of the previous code. A scratch copy of the
-  search that holds code 7 for three segments after code 4 (fast, 0 C, 40 kHz mode)
+  search that holds code 7 for three segments after code 4 (fast, 0 C, 40 kHz mode,
+  before the new Rfast and Cff)
   reads 0.9515 and 0.9498, then 0.9538 and 0.9546, then 0.9545 and 0.9550, so the
   code settles with a time constant of about 0.3 us and the settled residual there
   is 4.5%. The likely part is the OTA's bias, which now follows the code through its
