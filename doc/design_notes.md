@@ -265,9 +265,8 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
   stretch is largest, and in the direction of the previous code's stretch. So the
   measured slope still carries part of the previous code. A scratch copy of the
   search that holds code 7 for three segments after code 4 (fast, 0 C, 40 kHz mode,
-  before the new Rfast and Cff)
-  reads 0.9515 and 0.9498, then 0.9538 and 0.9546, then 0.9545 and 0.9550, so the
-  code settles with a time constant of about 0.3 us and the settled residual there
+  before the new Rfast and Cff) reads 0.9515 and 0.9498, then 0.9538 and 0.9546,
+  then 0.9545 and 0.9550, so the code settles with a time constant of about 0.3 us and the settled residual there
   is 4.5%. The likely part is the OTA's bias, which now follows the code through its
   diode legs. That part was not isolated in a bench of its own. The placement has
   under 0.1% left at both binding ends (fast 40 kHz and slow 10 kHz), so no bank
