@@ -219,28 +219,72 @@ follows the trim code.
 
 ## Trim
 
-- **Codes short of the span at two crossings.** At slow, 85 C (ss, wcs, 1.08 V) the
-  smallest code left the first cut at 9.6% (10.0% with the settled search below) and
-  at fast, 0 C (ff, bcs, 1.32 V) the largest code at 5.5%, both in the 40 kHz mode
-  (`trim` bench). The passives alone span 2.09 in RC between those two corners, and
-  the bank, centred on 0.742 to 1.413 of nominal in steps of 1.096, spanned only 1.82
-  (40 kHz) to 1.88 (10 kHz) in effective RC. Its steps are compressed in the 40 kHz
-  mode because the OTA's finite bandwidth adds an unswitched share to the effective
-  capacitance, 0.52 pF on the first integrator and 0.36 pF on the second (0.13 and
-  0.08 pF in the 10 kHz mode). `scripts/trim_legs.py` now fits that law at both ends
-  of the span and places the eight codes in equal ratio steps of the effective
-  capacitance. After the placement the 40 kHz mode measures 5.05% at slow_hot and
-  4.97% at fast_cold, and the 10 kHz mode 2.8% and 3.7% (`make crossings`, every
-  code measured). The trim row's own search reads 4.90% and 4.97% there. The fit
-  predicted 4.96% as the best that one bank can do for both modes with the present
-  OTA (4.91% with unequal steps), because the 40 kHz mode's share compresses its
-  steps. The row stays in `signoff/pending` until the OTA's bandwidth tracks the
-  trimmed capacitors, which makes the share scale with the code, and the placement
-  is run again. The Cff bank in the core must follow the second integrator's bank so
-  that Cff/C2 stays fixed; until it does, a3 is 1.7% high at code 4 and 5.6% high
-  at code 0. On a copy whose Cff bank follows, the impulse bench reads 9.35% at
-  slow, 85 C and 6.80% at ff_wcs_hot in the 40 kHz mode, where the committed core
-  stops on a baseline that steps by 0.5 units in the first clock.
+- **Codes short of the span at two crossings (first OTA).** At slow, 85 C (ss, wcs,
+  1.08 V) the smallest code left 9.6% and at fast, 0 C (ff, bcs, 1.32 V) the largest
+  code 5.5%, both in the 40 kHz mode (`trim` bench). The passives alone span 2.09 in
+  RC between those two corners, and the OTA's finite bandwidth added an unswitched
+  share of 0.52 pF (first integrator) and 0.36 pF (second) to the 40 kHz mode's
+  effective capacitance, which compressed its steps. `scripts/trim_legs.py` fits
+  that law at both ends of the span and places the eight codes in equal ratio steps
+  of the effective capacitance. On the first OTA one bank could not go under about
+  4.9% in both modes (4.90% at slow, 85 C and 4.97% at fast, 0 C).
+- **Bank placed on the first OTA, 5.3% on the redesigned one.** The redesigned OTA
+  scales its bias with the trim code, so its bandwidth follows the trimmed
+  capacitors, and the unswitched share fell to 0.07 pF on the first integrator and
+  0.07 to 0.09 pF on the second in the 40 kHz mode (0.02 pF in the 10 kHz mode).
+  The old bank then spanned too little at the fast end: 5.07% and 5.34% at code 7,
+  fast_cold, 40 kHz mode. The placement was run again on sweeps of every code at
+  both ends (`signoff sim benches/crossings.toml trim --corner slow_hot --at sweep=1
+  --at temp=85`, and fast_cold at 0 C, schematic blocks with the extracted core).
+  It gives the values below, with a predicted worst residual of 4.71% (first
+  integrator) and 4.76% (second).
+
+  | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+  |---|---|---|---|---|---|---|---|---|
+  | C1 (pF) | 5.642 | 6.202 | 6.817 | 7.493 | 8.235 | 9.050 | 9.946 | 10.929 |
+  | C2 (pF) | 2.787 | 3.068 | 3.376 | 3.715 | 4.087 | 4.496 | 4.946 | 5.440 |
+
+- **Cff bank off the new C2 law.** The Cff bank (29 units at the base, legs of 3 3
+  3 4 4 4 5) followed the first C2 law, cnom x 1.096^code / 1.413. The C2 bank now
+  steps by 1.0999 to 1.1006 from 0.6967 of nominal. `scripts/trim_legs.py` picks the
+  fewest equal units that hold Cff/C2 within 0.35% at every code: 39 at the base and
+  legs of 4 4 5 5 6 6 7 (76 units a bank, unit cnom / 55.886), which hold 0.34%.
+  The smallest bank within 0.5% (30 at the base, 58 units) would leave no margin.
+- **Search reads the end codes off after a jump.** The `trim` row on the new
+  placement with the final Cff units, Rfast and Cff (`signoff sim
+  signoff/ocadel.toml trim --corner tt`, slow and fast, schematic blocks with the
+  extracted core) reads:
+
+  | Corner | 40 kHz code | 40 kHz residual | 10 kHz code | 10 kHz residual |
+  |---|---|---|---|---|
+  | tt, 0 C | 5 | 2.40% | 5 | 4.11% |
+  | tt, 85 C | 2 | 0.60% | 2 | 0.68% |
+  | slow, 0 C | 2 | 1.54% | 2 | 1.20% |
+  | slow, 85 C | 0 | 4.22% | 0 | 4.66% |
+  | fast, 0 C | 7 | 5.09% | 7 | 3.33% |
+  | fast, 85 C | 5 | 1.55% | 5 | 3.63% |
+
+  Fast, 0 C is the fast_cold crossing, where the placement predicted 4.71% and
+  4.76% at code 7. The same corner with every code measured in turn (`--at sweep=1
+  --at temp=0`, run before the new Rfast and Cff) reads 0.9531 and 0.9526 at code
+  7, a residual of 4.74%, but the search reaches code 7 from code 4 and reads 0.9515
+  and 0.9498 (0.9515 and 0.9491 with the final fast DAC). At slow, 85 C the
+  search reaches code 0 from code 4 and reads 1.0422, 0.43% above the law. Both
+  errors push the ends outwards, in the 40 kHz mode, where the OTA's bandwidth
+  stretch is largest, and in the direction of the previous code's stretch. So the
+  measured slope still carries part of the previous code. A scratch copy of the
+  search that holds code 7 for three segments after code 4 (fast, 0 C, 40 kHz mode,
+  before the new Rfast and Cff) reads 0.9515 and 0.9498, then 0.9538 and 0.9546,
+  then 0.9545 and 0.9550, so the code settles with a time constant of about 0.3 us and the settled residual there
+  is 4.5%. The likely part is the OTA's bias, which now follows the code through its
+  diode legs. That part was not isolated in a bench of its own. The placement has
+  under 0.1% left at both binding ends (fast 40 kHz and slow 10 kHz), so no bank
+  can absorb the 0.3% at the steps that it chose. A placement that allows half
+  steps up to 4.79% instead of the smallest worst residual would widen the span by
+  about 1% (first integrator) and 0.4% (second), enough for the search's reading,
+  but every middle code would then sit near the limit. It was not tried. The row
+  stays in `signoff/pending` until the search lets each new code settle for a
+  segment before it measures, or the bias settles within the first window.
 - **Search windows too early at the slow corner.** The first search read each slope
   1.4 periods after the DAC edge and 0.8 periods after the input step. At ss, 1.08 V,
   85 C the second integrator settles with a tail of about 50 ns, which moved its ratio
@@ -319,6 +363,29 @@ follows the trim code.
 
   The bench runner therefore keeps its retry: a deck that stops this way runs again
   with a step limit of T/51, then T/53, and each retry is written in the bench log.
+- **Fast path off after the OTA redesign.** The faster integrators of the new OTA
+  (lags of 0.115 T and 0.200 T at tt, code 4, in the 40 kHz mode, against 0.16 T
+  and 0.27 T before) and the new C2 bank moved the calculator's coefficients. `make
+  pulses` on the extracted core at tt gives a2 2.378 and a3 1.491 in the 40 kHz mode
+  (2.482 and 1.684 before) and a2 2.123 and a3 1.303 in the 10 kHz mode (2.147 and
+  1.328). Rfast is 54.76 kOhm and 245.33 kOhm, drawn as segments of 941.7 um and
+  903.3 um (each mode's Rint2 length scaled by Rfast / Rint2), and Cff is 1.119 pF
+  and 0.977 pF. The core grew from 913 to 952 um in width and holds 304 Cff units.
+  `signoff run signoff/core.toml -j 2` on the redrawn core ends SIGNOFF PASS (DRC
+  and LVS clean, quantizer row 4.27 ns at worst against 5 ns, 0.162 mm2).
+- **Operating point of the 40 kHz copies not found.** In that run the first
+  operating point of `benches/loop_filter.sp` (both copies closed by bench
+  inductors) failed gmin and source stepping in the 40 kHz mode ("singular matrix:
+  check node xdac1a.p0c") and its transient fallback ran 14 CPU minutes without an
+  end, so it was stopped and the bench started both copies at VCM, as it does after
+  any failed point. The 10 kHz point converged. The calculator's time-domain check
+  then leaves 0.114 in l[1..12] in the 40 kHz mode against 0.005 in the 10 kHz
+  mode. The bench waits on that point without a bound, so `make pulses` cannot run
+  unattended until the point converges or is bounded.
+- **Swing after the new fast path.** `signoff sim signoff/ocadel.toml dc` on the
+  extracted core reads 0.2459 V (vin -0.5) and 0.2605 V (+0.5) at tt, and 0.2629 V
+  and 0.2548 V at fast, 85 C, against the 0.3 V limit and the 0.27 V that keeps 10%
+  margin. The same runs read 437 uW at tt, where the power row (500 uW) applies.
 - **Fast path short by 0.7 units at sample 1.** The coefficients from the DAC-side
   pulses left impulse sample 1 at 1.3 instead of 2 (9.5% at tt). The integrators
   settle with a time constant of 0.16 T and 0.24 T in the 40 kHz mode, because the
