@@ -82,7 +82,7 @@ Figures are from the schematic at the corner named, from the bench named.
 ### Layout
 
 The core is drawn by `layout/core.py` (`make layout`) with the kit's PCells and
-written to `build/gds/core.gds`. It measures 913 x 171 um (0.156 mm2). The 48
+written to `build/gds/core.gds`. It measures 951.6 um across (0.162 mm2). The 48
 rsil segments of Rfast lie across the top, the P and N segments of each mode in
 alternate rows. Below them, each leg's switches sit under its Cff bank, next to
 the resistor ends, and the gates and the logic follow to the right with the
@@ -107,19 +107,20 @@ of OUTN and OUTP, then agrees within 0.03 fF.
 | common-mode move of the reference ends | 32 mV | 27 mV | 42 mV | 34 mV | 36 mV | 29 mV |
 
 That run passes DRC, LVS and the quantizer row and catches the planted layout
-fault. The extracted netlist holds the schematic's 48 rsil segments and 220 Cff
-units with the two decoupling capacitors, and 345 transistors against the
+fault. The extracted netlist holds the schematic's 48 rsil segments and its Cff
+units (220 then, 304 since the Cff bank follows the placed C2 bank) with the two decoupling capacitors, and 345 transistors against the
 schematic's 161, because Magic writes each finger of a multi-finger device, each
 half of the input pair and tail, and the two dummies as devices of their own.
 
-The `impulse` and `pulses` benches do not run on the extracted core yet. Their
-deck probes `xcorea.xdac.xp1.r3` and `xcorea.xdac.xp1.ref` and sets
-`xcorea.xff.s1` to `s3` by `.ic`. In the extracted netlist these nets are named
-`xdac_xp1_r3`, `xdac_xp1_ref` and `xff_s1` inside the flat core. `signoff`
-renames such probes only in plain decks, so ngspice ignores the `.ic` lines with a
-warning and stops on the probes (`signoff sim signoff/ocadel.toml impulse
---corner tt --at mode=1`). The nets between the Rfast quarters are labelled in
-the layout, so that they keep their names in the extraction.
+- **Command benches lost the extracted core's inner nets.** The `impulse` and
+  `pulses` decks probe `xcorea.xdac.xp1.r3` and `xcorea.xdac.xp1.ref` and set
+  `xcorea.xff.s1` by `.ic`. In the extracted netlist these nets are named
+  `xdac_xp1_r3`, `xdac_xp1_ref` and `xff_s1` inside the flat core, and `signoff`
+  renames such nets only in plain decks, so ngspice ignored the `.ic` lines and
+  stopped on the probes. The bench runner now writes those names itself when the
+  core is extracted (`Simulation.inner_nets`, tested in
+  `tests/python/test_bench_nodes.py`). The nets between the Rfast quarters are
+  labelled in the layout, so that they keep their names in the extraction.
 
 - **Extracted comparator decided 1 mV the wrong way.** With every net on the
   shared channel and the pair in a plain ABBA row, XN carried 25.8 fF of wiring
