@@ -75,13 +75,15 @@ def simulate(folder, arguments):
     return done.returncode
 
 
-def run_crossings(only=None):
+def run_crossings(only=None, chosen=None):
     benches = {bench["name"] for bench in load(CONFIG)["bench"]}
     failed = 0
     for corner in crossing_corners():
         if only and corner["name"] not in only:
             continue
         for bench in BENCHES:
+            if chosen and bench not in chosen:
+                continue
             if bench not in benches:
                 log(f"no bench {bench} in {CONFIG}; the document says so")
                 continue
@@ -352,14 +354,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("step", choices=["run", "mismatch", "doc"])
     parser.add_argument("--corner", action="append", help="only these crossing corners (run)")
-    parser.add_argument("--bench", action="append", help="only these mismatch benches (mismatch)")
+    parser.add_argument("--bench", action="append", help="only these benches (run, mismatch)")
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the runs (doc)")
     parser.add_argument("--doc", type=Path, default=DOC, help="document to write (doc)")
     args = parser.parse_args(argv)
     if args.step == "doc":
         document(args.out, args.doc)
         return 0
-    failed = run_crossings(args.corner) if args.step == "run" else run_mismatch(args.bench)
+    failed = run_crossings(args.corner, args.bench) if args.step == "run" else run_mismatch(args.bench)
     if failed:
         log(f"{failed} signoff runs exited non-zero, for a missed row or a failed run; the document lists them")
     return 1 if failed else 0
