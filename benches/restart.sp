@@ -10,7 +10,7 @@ integrator restart from a rail
 * small imbalance alone integrates into a differential error while a railed ota
 * leaves its summing node to the resistors, so these follow the circuit files.
 .param balance1={0.2 * 2252.4 / 2231.2}
-.param balance2={0.2 * 3358.8 / 3612.4}
+.param balance2={0.2 * 3358.8 / 3766.8}
 
 * supplies and references
 VDDA vdda_src 0 {vdd}

@@ -143,3 +143,47 @@ so and stands in ``signoff/pending``.
        matrix and 1 MOhm pulls that keep the flip-flop off its metastable point.
      - ``ota_pm`` (66.6 deg at worst, fast, 0 C) and ``cmfb_pm`` (64.1 deg) on
        the extracted core, no transient fallback at any corner.
+   * - 18
+     - The trim codes did not reach the crossings: code 0 left 1.096 of nominal
+       at slow, 85 C and code 7 was 5.5% short at fast, 0 C.
+     - high
+     - The OTA's bias diode grows with the trim code, so its bandwidth follows
+       the trimmed capacitors and the unswitched share of the effective
+       capacitance fell from 0.52 to about 0.07 pF. The eight codes are placed
+       in equal ratio steps on sweeps of every code at the two crossings
+       (``scripts/trim_legs.py``), and the Cff banks follow the C2 bank within
+       0.34%.
+     - ``trim`` row at every corner and both temperature ends; ``impulse`` at
+       the crossings (``make crossings``).
+   * - 19
+     - The modes' effective RC differed by 1.4% at one code.
+     - medium
+     - Each mode has its own code, searched in that mode by every trimmed
+       bench.
+     - ``trim`` row, which takes the worse mode at its own code.
+   * - 20
+     - dc_swing had 2% margin, 44 mV of it a common-mode kick from the fast
+       DAC's unequal edges.
+     - medium
+     - The fast DAC's switches take both ends of a leg from one pair of gate
+       lines, and the faster OTA shortened the integrators' lags to 0.115 T and
+       0.200 T, which the calculator absorbs.
+     - ``dc_swing`` row, 10% margin to 0.3 V at every corner.
+   * - 21
+     - Runs stopped on 'timestep too small' without a known cause.
+     - medium
+     - The smallest deck that shows it is the dc deck at slow on a supply ramp.
+       Tolerances, integration method and the circuit's own parts were ruled out
+       one by one (``doc/design_notes.md``), so the runner keeps its retry with
+       a finer step limit. The charge tolerance floor that caused stops after
+       clock edges on the extracted core was removed.
+     - Bench logs, which write every retry.
+   * - 22
+     - The run did not fit its time, and drawing adds resistors.
+     - high
+     - The trim search stops after the codes it needs, the closed-loop decks
+       are solved with KLU, the two-copy start point holds the latches, the
+       sine run ends with its tone period, and each extracted core's parallel
+       fingers and MIM units are merged into instances. Rfast is split into
+       segments of 1 mm or less, each drawn as one device.
+     - CI time; README table.
