@@ -9,7 +9,9 @@ open loop filter, two copies driven apart by one or two bits
 .param t0={trim_code - 2 * floor(trim_code / 2)}
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 .param t2={floor(trim_code / 4)}
-.option method=gear reltol=1e-3
+* KLU: the two copies fill the default solver's matrix, and its factoring took
+* two thirds of the start point's CPU
+.option method=gear reltol=1e-3 klu
 
 * supplies and references, shared by both copies
 VDDA vdda_src 0 {vdd}
@@ -75,7 +77,8 @@ CBSB bs_b 0 100f
 
 * Both copies start with empty integrators at their own operating point. A first
 * run ties each output to its summing node through a bench inductor and finds that
-* point; the transient then starts from it, with the flip-flops at B = 0.
+* point with the flip-flops, comparators and latches held at their start; the
+* transient then starts from it, with the flip-flops at B = 0.
 .if (settle > 0.5)
 LS1PA x1p_a s1p_a 5e11
 LS1NA x1n_a s1n_a 5e11
@@ -96,7 +99,13 @@ LS2NB x2n_b s2n_b 5e11
 .control
 set num_threads=1
 if settle > 0.5
-  op
+  * Drop ngspice's last resort after gmin and source stepping, a 10 us transient of
+  * the clocked copies that runs for minutes and ends at no operating point. A point
+  * not found then ends the run, and the runner starts at VCM.
+  optran 1 1 1 0 1u 0
+  * Solve the point as a transient's first point, where .ic holds the regenerative
+  * nodes, so that the solver does not have to settle the latches.
+  tran 1p 2p
   wrdata loop_filter_start.dat v(x1p_a) v(x1n_a) v(x2p_a) v(x2n_a) v(s1p_a) v(s1n_a) v(s2p_a) v(s2n_a) v(x1p_b) v(x1n_b) v(x2p_b) v(x2n_b) v(s1p_b) v(s1n_b) v(s2p_b) v(s2n_b)
   quit
 end

@@ -386,6 +386,9 @@ def drive_pwl(bits, period, vdd, lag):
 
 
 START_NODES = ("x1p", "x1n", "x2p", "x2n", "s1p", "s1n", "s2p", "s2n")
+# comparator outputs and SR latch at a decided 1, high nodes first
+LATCH_HIGH = ("outp", "xlat.s", "xlat.qi")
+LATCH_LOW = ("outn", "xlat.r", "xlat.qb")
 
 
 def drive_copies(sim, bits, other, period, params):
@@ -393,10 +396,16 @@ def drive_copies(sim, bits, other, period, params):
 
     The flip-flops start at B = 0 with their slave latches set to match, or
     B fights its own driver until released. A first operating point, with
-    each integrator closed by a bench inductor, gives the states' start.
+    each integrator closed by a bench inductor, gives the states' start. It
+    holds the comparator and SR latch of each copy at a decided 1 as well,
+    because their clock is high at the start and a free latch leaves the
+    solver a metastable point.
     """
     flops = [f".ic v(b_{copy})=0 v(bb_{copy})={sim.vdd} v(xcore{copy}.xff.s1)={sim.vdd} "
              f"v(xcore{copy}.xff.s2)=0 v(xcore{copy}.xff.s3)={sim.vdd}" for copy in "ab"]
+    latches = [".ic " + " ".join([f"v(xcore{copy}.{node})={sim.vdd}" for node in LATCH_HIGH]
+                                 + [f"v(xcore{copy}.{node})=0" for node in LATCH_LOW]
+                                 + [f"v(q_{copy})={sim.vdd}"]) for copy in "ab"]
     (sim.folder / "loop_filter_drive.spice").write_text("\n".join([
         "* drive patterns of the two copies",
         f"VDA da_src 0 pwl({drive_pwl(bits, period, sim.vdd, 2e-9)})",
@@ -404,7 +413,8 @@ def drive_copies(sim, bits, other, period, params):
     ]) + "\n")
     start = sim.folder / "loop_filter_start.spice"
     flops = [sim.inner_nets(line, "loop_filter") for line in flops]
-    start.write_text("\n".join(["* flip-flops at B = 0"] + flops) + "\n")
+    latches = [sim.inner_nets(line, "loop_filter") for line in latches]
+    start.write_text("\n".join(["* flip-flops at B = 0, comparators and latches at 1"] + flops + latches) + "\n")
     names = [f"{node}_{copy}" for copy in "ab" for node in START_NODES]
     try:
         sim.run("loop_filter", "loop_filter_op", dict(params, settle=1), extra="loop_filter_drive.spice", retries=0)
@@ -551,7 +561,6 @@ def bench_dc(sim):
 # sine
 
 SINE_SETTLE = 64
-SINE_FILL = 96
 SINE_PERIOD = 256
 SINE_AMPLITUDE = 10 ** (-6 / 20)
 
@@ -560,7 +569,7 @@ def bench_sine(sim):
     mode = int(sim.parameter("mode"))
     period = MODES[mode].period_s
     code, _, _ = trim_search(sim, mode)
-    count = SINE_SETTLE + SINE_FILL + SINE_PERIOD
+    first, count = measure.sine_window(SINE_SETTLE, SINE_PERIOD)
     frequency = MODES[mode].bandwidth_hz
     clock_drive(sim, period, count)
     sim.run("sine", f"sine_mode{mode}", {"mode": mode, "trim_code": code, "clocks": count,
@@ -573,7 +582,6 @@ def bench_sine(sim):
     bits = np.concatenate((np.zeros(ready, dtype=int), bits))
     cycles_per_clock = frequency * period
     # the tone is sampled at the rising edges, which lie 0.1 ns after n T
-    first = (SINE_SETTLE + SINE_FILL) // measure.DECIMATION
     error, delay = measure.sine_error(bits, SINE_AMPLITUDE, cycles_per_clock, 0.0, first)
     log(f"fitted loop delay {delay:.3f} clocks")
     print(f"trim_code = {code}")

@@ -185,6 +185,20 @@ def sinc3(bits):
     return np.array(outputs, dtype=np.int64), np.array(valid, dtype=bool)
 
 
+def sine_window(settle, period):
+    """Return (first output, clocks) that compare one tone period of `period` clocks.
+
+    The first compared output is the first whose whole kernel lies at or after
+    clock `settle`, so no compared output reads a bit of the settling, and the
+    run ends with the last output of the period.
+    """
+    if settle < 0 or period <= 0 or period % DECIMATION:
+        raise MeasurementError(f"a tone period of {period} clocks after {settle} clocks is not whole outputs")
+    span = SINC_ORDER * (DECIMATION - 1) + 1
+    first = max(INVALID_OUTPUTS, -(-(settle + span - DECIMATION) // DECIMATION))
+    return first, first * DECIMATION + period
+
+
 def sinc3_kernel():
     box = np.ones(DECIMATION)
     return np.convolve(np.convolve(box, box), box)

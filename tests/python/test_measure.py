@@ -174,6 +174,29 @@ def test_sine_error_rejects_start_inside_fill():
         measure.sine_error(bits, *TONE, first_output=1)
 
 
+def test_sine_window_starts_after_the_settling():
+    first, clocks = measure.sine_window(64, 256)
+    assert (first, clocks) == (4, 384)
+    bits, _ = measure.ideal_loop_bits(clocks, tone=TONE)
+    outputs, _ = measure.sinc3(bits)
+    assert outputs.size - first == 256 // measure.DECIMATION
+    # the first compared output reads from clock 66 on, the one before it reads clock 63
+    late, early = bits.copy(), bits.copy()
+    late[66] ^= 1
+    early[63] ^= 1
+    assert measure.sinc3(late)[0][first] != outputs[first]
+    assert measure.sinc3(early)[0][first - 1] != outputs[first - 1]
+    assert np.array_equal(measure.sinc3(early)[0][first:], outputs[first:])
+
+
+def test_sine_window_known_answers_and_bad_periods():
+    assert measure.sine_window(96, 256) == (5, 416)
+    assert measure.sine_window(0, 256) == (measure.INVALID_OUTPUTS, 320)
+    for settle, period in ((64, 250), (64, 0), (-1, 256)):
+        with pytest.raises(MeasurementError):
+            measure.sine_window(settle, period)
+
+
 def bank(multiplier, spread=1.0, step=measure.TRIM_STEP):
     """Both integrators' ratios at every code for a corner whose RC is `multiplier` times code 0's."""
     return {k: (multiplier * step**k, multiplier * spread * step**k) for k in range(8)}
