@@ -4,16 +4,18 @@ import argparse
 import sys
 from pathlib import Path
 
-# closed-loop or open-loop clocks of one run, trim search included (45 periods)
+# clocks of one run; a trim search measures 2 or 3 codes, 18 to 26 periods in the
+# 40 kHz mode and 9 to 13 in the 10 kHz mode
 CLOCKS = {
-    "trim": "2 x 45",
-    "impulse": "45 + 2 x 12",
-    "dc": "45 + 320",
-    "sine": "45 + 416",
+    "trim": "2 searches",
+    "impulse": "search, start point, 2 copies x 12",
+    "dc": "search + 320",
+    "sine": "search + 384",
     "quantizer": "16",
     "startup": "ramp",
     "stability": "ac",
     "psrr": "ac",
+    "restart": "2.5 us",
     "noise": ".noise",
     "decoder": "8 codes",
 }
