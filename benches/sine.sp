@@ -8,12 +8,11 @@ closed loop with a tone at the band edge
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 .param t2={floor(trim_code / 4)}
 .param ramp=1u
-* Floor the charge tolerance at 0.1 pC, so that the step follows the loop's pF states
-* and not the fF nodes of the logic. Against a run at reltol 1e-4 and T/100 the second
-* integrator stays within 3 mV over 60 clocks at tt, and the run is 15 to 20% shorter.
 * KLU factors the matrix with far less fill-in than the default solver, for the same
-* waveforms within 0.1 uV over 30 clocks at tt and 11% less CPU.
-.option method=gear reltol=1e-3 chgtol=1e-13 klu
+* waveforms within 0.1 uV over 30 clocks at tt and 11% less CPU. Keep the default
+* charge tolerance: a floor of 0.1 pC saved 20% but made ngspice stop with 'timestep
+* too small' about 1 ns after a clock edge on the extracted core.
+.option method=gear reltol=1e-3 klu
 
 * supplies and references ramp up together from 0 V
 VDDA vdda_src 0 pwl(0 0 {ramp} {vdd})
