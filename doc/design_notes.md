@@ -310,6 +310,26 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
 
   The bench runner therefore keeps its retry: a deck that stops this way runs again
   with a step limit of T/51, then T/53, and each retry is written in the bench log.
+- **Impulse start point ran for minutes.** At tt in the 40 kHz mode the first
+  operating point of the `loop_filter` deck (`loop_filter_op`, each integrator closed
+  by a bench inductor) failed gmin and source stepping, and ngspice then fell back to
+  its transient operating point, 10 us of the clocked copies. That ran for over 5
+  minutes at tt and over 8 at slow and gives no operating point. The comparators and
+  SR latches were free in the point with their clock high, so the solver had to settle
+  each regenerative stage, and the default solver spent two thirds of the time in
+  factoring (196k fill-ins for 4675 equations). The start point is now the first point
+  of a 2 ps transient, where `.ic` holds the flip-flops, comparators and SR latches,
+  the transient fallback is deselected (`optran 1 1 1 0 1u 0`), and the deck is solved
+  with KLU. The point converges by source stepping in 13 to 21 s at tt, slow and fast
+  in both modes, and a point not found ends the run into the runner's start at VCM.
+- **'Timestep too small' after clock edges on the extracted core.** At tt, dc at
+  vin +0.5 and sine in both modes stopped at every step limit the runner tries, so
+  those runs failed. The stops in the body of the run lay about 1 ns after a rising
+  clock edge (3.614, 5.860 and 8.790 us at T/50, T/51 and T/53 for dc), at the same
+  instant with the default solver and with KLU, with 50 mOhm of ESR at the board
+  decoupling and with rshunt 1e12. The charge tolerance floor of 0.1 pC was the
+  cause: without it the three dc cases ran through. The floor is removed from the
+  dc and sine decks, which costs about 20% of their CPU.
 - **Fast path short by 0.7 units at sample 1.** The coefficients from the DAC-side
   pulses left impulse sample 1 at 1.3 instead of 2 (9.5% at tt). The integrators
   settle with a time constant of 0.16 T and 0.24 T in the 40 kHz mode, because the
@@ -317,3 +337,34 @@ hints in the noise and psrr benches, or an OTA that solves more easily.
   resistive paths arrive late and the Cff step is not complete at the sample. The
   pulses bench now fits a first-order lag to each integrator's own response and
   gives the calculator the DAC pulses delayed by it.
+
+## Simulation cost
+
+The closed-loop benches spend their CPU in the transient's Newton iterations. In a
+30-clock `dc` run at tt with the extracted core, device loading takes 75% of the
+analysis time and matrix factoring 18%, at 84 time points a clock and 3.7
+iterations a point. The step limit of T/50 sets most of the points, but a limit of
+T/25 halves the points and doubles the iterations at each, so it saves nothing (and
+that run stopped at 2.15 us). The runs below were made with `signoff sim
+signoff/ocadel.toml BENCH --corner C` on the extracted core, or with the same deck
+cut to fewer clocks where stated, and their CPU time is the run folder's wall time
+with one ngspice a core.
+
+| Change | Evidence | CPU |
+|---|---|---|
+| KLU in `dc`, `sine` and `loop_filter` | 30 clocks of `dc` at tt: the same bits, states within 0.06 uV of the default solver | 11% less in `dc`, 85% less in the two-copy start point |
+| no charge tolerance floor in `dc` and `sine` | the stops after clock edges are gone (see Loop and benches) | about 20% more |
+| `sine` ends with the last output of its tone period (384 clocks, was 416) | see below | 8% less |
+| start point of `loop_filter` with the latches held, no transient fallback | converges at tt, slow and fast in both modes | 13 to 21 s, was 70 s to over 8 minutes |
+
+Two option changes were measured on the 30-clock `dc` run and not taken, because
+they were not compared with a tight-tolerance reference: trtol 14 (8% less) and
+abstol 1e-10 (3% less).
+
+The sine run compares the eight decimator outputs of one tone period. The first of
+them is the first output whose whole sinc3 kernel lies after the 64 settling clocks,
+output 4 (clocks 66 to 159), where the run of 416 clocks started at output 5. Both
+windows hold the same tone phases. On the sine run at tt in the 40 kHz mode (416
+clocks, extracted core) both give 0.00540 FS with a fitted delay of 1.516 clocks. On
+the ideal loop with DC offsets of -2 to +2 mFS both windows agree within 0.0002 FS,
+against a spread of 0.0008 FS over those offsets.
