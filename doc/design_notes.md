@@ -368,3 +368,19 @@ windows hold the same tone phases. On the sine run at tt in the 40 kHz mode (416
 clocks, extracted core) both give 0.00540 FS with a fitted delay of 1.516 clocks. On
 the ideal loop with DC offsets of -2 to +2 mFS both windows agree within 0.0002 FS,
 against a spread of 0.0008 FS over those offsets.
+
+Runs at tt on the extracted core, before and after these changes:
+
+| Run | Before, CPU minutes | After, CPU minutes | Figures after |
+|---|---|---|---|
+| dc, vin -0.5 | 7.7 | 7.3 | 0.00781 FS, 0.2565 V, 41 clocks, 438.15 uW |
+| dc, vin +0.5 | 14.6, failed after three stops | 7.3 | 0.00781 FS, 0.2725 V, 47 clocks, 438.01 uW |
+| sine, 40 kHz mode | failed after three stops | 10.0 at 416 clocks | 0.00540 FS |
+| sine, 10 kHz mode | failed after three stops | 9.6 | 0.00111 FS |
+| impulse, both modes | 13.8, the 40 kHz start point stopped after 5 minutes | 4.0 | 3.865%, 3.625% |
+
+Before the changes the `dc` run at vin -0.5 gave 0.00781 FS, 0.2694 V, 45 clocks and
+438.33 uW, with KLU the same to the last digit. Without the charge tolerance floor
+the swing and start clocks move with the bit pattern, by less than the spread between
+the two inputs (0.2565 and 0.2725 V, 41 and 47 clocks). The impulse bench at fast
+takes 4.0 minutes for both modes (4.954%, 4.216%) and at slow 3.0 minutes.
