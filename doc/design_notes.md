@@ -375,9 +375,9 @@ Runs at tt on the extracted core, before and after these changes:
 |---|---|---|---|
 | dc, vin -0.5 | 7.7 | 7.3 | 0.00781 FS, 0.2565 V, 41 clocks, 438.15 uW |
 | dc, vin +0.5 | 14.6, failed after three stops | 7.3 | 0.00781 FS, 0.2725 V, 47 clocks, 438.01 uW |
-| sine, 40 kHz mode | failed after three stops | 10.0 at 416 clocks | 0.00540 FS |
-| sine, 10 kHz mode | failed after three stops | 9.6 | 0.00111 FS |
-| impulse, both modes | 13.8, the 40 kHz start point stopped after 5 minutes | 4.0 | 3.865%, 3.625% |
+| sine, 40 kHz mode | failed after three stops, run with KLU and the floor | 10.0 at 416 clocks | 0.00540 FS |
+| sine, 10 kHz mode | failed after three stops, run with KLU and the floor | 9.6 | 0.00111 FS |
+| impulse, both modes | 13.8, the 40 kHz start point ended by hand after 5 minutes | 4.0 | 3.865%, 3.625% |
 
 Before the changes the `dc` run at vin -0.5 gave 0.00781 FS, 0.2694 V, 45 clocks and
 438.33 uW, with KLU the same to the last digit. Without the charge tolerance floor
