@@ -382,5 +382,7 @@ Runs at tt on the extracted core, before and after these changes:
 Before the changes the `dc` run at vin -0.5 gave 0.00781 FS, 0.2694 V, 45 clocks and
 438.33 uW, with KLU the same to the last digit. Without the charge tolerance floor
 the swing and start clocks move with the bit pattern, by less than the spread between
-the two inputs (0.2565 and 0.2725 V, 41 and 47 clocks). The impulse bench at fast
-takes 4.0 minutes for both modes (4.954%, 4.216%) and at slow 3.0 minutes.
+the two inputs (0.2565 and 0.2725 V, 41 and 47 clocks). The impulse figures at tt
+were 3.865% (start point found, default solver) and 3.633% (start at VCM) before, and
+are 3.865% and 3.625% now. The impulse bench at fast takes 4.0 minutes for both modes
+(4.954%, 4.216%) and at slow 3.0 minutes.
