@@ -386,3 +386,12 @@ the two inputs (0.2565 and 0.2725 V, 41 and 47 clocks). The impulse figures at t
 were 3.865% (start point found, default solver) and 3.633% (start at VCM) before, and
 are 3.865% and 3.625% now. The impulse bench at fast takes 4.0 minutes for both modes
 (4.954%, 4.216%) and at slow 3.0 minutes.
+
+At slow the two `dc` runs took 13.9 minutes together (7.1 the longer) without a stop,
+with 0.01562 and 0.00781 FS, 0.2702 and 0.2519 V, 49 and 43 clocks and 351 uW at vin
+-0.5 and +0.5. From these runs a whole sign-off run should spend about 43 CPU minutes
+in `dc` (fast not run, taken as tt), 19 in `sine` (the 40 kHz run scaled from 416 to
+384 clocks), 11 in `impulse` and about 20 in the other benches at their last
+measured cost (trim 6.2, stability 5.6, psrr 4, quantizer 3.5, noise 1.0), about 93
+minutes before `restart`, which was not run here. The longest run is the 40 kHz sine
+run, about 9.3 minutes.
