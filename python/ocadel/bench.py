@@ -204,8 +204,13 @@ def step_pwl(changes, edge):
 
 
 def trim_bounds(plan, period):
-    """Start of each code's segment, for as many segments as there are codes."""
-    return [(plan.settle + k * plan.segment) * period for k in range(measure.TRIM_CODES)]
+    """Start of every segment: one measured segment a code, and a settling one before each later code.
+
+    The OTA's bias follows the trim code, and its load bias settles with about
+    0.3 us, so a code measured in the segment right after its change reads the
+    previous code's bandwidth in part (0.3% at fast, 0 C from code 4 to 7).
+    """
+    return [(plan.settle + k * plan.segment) * period for k in range(2 * measure.TRIM_CODES - 1)]
 
 
 def trim_drive(sim, plan, period):
@@ -312,9 +317,10 @@ def segment_ratios(sim, plan, period, start):
 def trim_search(sim, mode, sweep=False):
     """Measure the integrators' effective RC, one code a segment, and choose the code.
 
-    The search runs in one transient. At the end of each segment it stops,
-    measures that code, and sets the code of the next segment, which
+    The search runs in one transient. At the end of a measured segment it
+    stops, measures that code, and sets the next code, which
     measure.next_trim_code picks; with sweep it measures every code in turn.
+    Each new code runs one settling segment before its measured one.
     After 'timestep too small' the whole search runs again with a finer step
     limit, as Simulation.run does.
     """
@@ -333,14 +339,17 @@ def trim_search(sim, mode, sweep=False):
             tstep = period / divider
             session.send(f"stop when time > {bounds[1]:.9e}",
                          f"tran {tstep:.6e} {bounds[-1] + plan.segment * period:.9e} 0 {tstep:.6e}")
-            for index, start in enumerate(bounds):
+            for index, start in enumerate(bounds[::2]):
                 session.send("wrdata trim.dat v(x1p)-v(x1n) v(x2p)-v(x2n)")
                 ratios[code] = segment_ratios(sim, plan, period, start)
                 log(f"ratio mode={mode} code={code} first={ratios[code][0]:.5f} second={ratios[code][1]:.5f}")
                 code = (index + 1 if index + 1 < measure.TRIM_CODES else None) if sweep else measure.next_trim_code(ratios)
                 if code is None:
                     break
-                ending = bounds[index + 2] if index + 2 < len(bounds) else bounds[-1] + plan.segment * period
+
+                # run the new code through a settling segment, then stop after its measured one
+                following = 2 * index + 3
+                ending = bounds[following] if following < len(bounds) else bounds[-1] + plan.segment * period
                 session.send(*vt_commands(sim, code), "delete all", f"stop when time > {ending:.9e}", "resume")
         except BenchError as error:
             stuck = error.args[1] if len(error.args) > 1 else None
