@@ -283,9 +283,12 @@ follows the trim code.
   can absorb the 0.3% at the steps that it chose. A placement that allows half
   steps up to 4.79% instead of the smallest worst residual would widen the span by
   about 1% (first integrator) and 0.4% (second), enough for the search's reading,
-  but every middle code would then sit near the limit. It was not tried. The row
-  stays in `signoff/pending` until the search lets each new code settle for a
-  segment before it measures, or the bias settles within the first window.
+  but every middle code would then sit near the limit. It was not tried. The search
+  now runs each new code through one settling segment before the segment it
+  measures. The row then reads 4.64% at fast, 0 C (40 kHz, code 7), 4.70% at
+  slow, 85 C (10 kHz, code 0) and 4.11% at tt, 0 C (10 kHz, code 5), and is met at
+  every corner and both temperature ends (`signoff sim signoff/ocadel.toml trim` at
+  tt, slow and fast, extracted core).
 - **Search windows too early at the slow corner.** The first search read each slope
   1.4 periods after the DAC edge and 0.8 periods after the input step. At ss, 1.08 V,
   85 C the second integrator settles with a tail of about 50 ns, which moved its ratio
