@@ -4,8 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-# clocks of one run; a trim search measures 2 or 3 codes, 18 to 26 periods in the
-# 40 kHz mode and 9 to 13 in the 10 kHz mode
+# clocks of one run; a trim search measures 2 or 3 codes, each later code after a
+# settling segment, 26 to 42 periods in the 40 kHz mode and 13 to 21 in the 10 kHz mode
 CLOCKS = {
     "trim": "2 searches",
     "impulse": "search, start point, 2 copies x 12",
