@@ -32,45 +32,51 @@ gives the code for each corner.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and come from one
-sign-off run, `.ci/run` on a clean clone of commit 6be6ec5 (2026-12-20), at the
-three locked corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, wcs passives;
-fast: ff, 1.32 V, 85 C, bcs passives). That run ended SIGNOFF OPEN.
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone of
+commit 8b0f1b1 (2026-12-21), at the three locked corners (tt: 1.2 V, 27 C; slow:
+ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The blocks
+are simulated from their SPICE netlists and the core (quantizer, retiming
+flip-flop and fast DAC) from its extracted layout. That run ended SIGNOFF OPEN.
 
 | Row | Limit | Measured, worst | Where | Status |
 |---|---|---|---|---|
-| impulse, samples 1 to 8 | at most 10% | 7.25% | fast, 10 kHz mode | met (schematic core) |
-| dc_mean | at most 0.02 FS | 0.0078 FS | every corner | met |
-| dc_swing | at most 0.3 V | 0.294 V | fast, +0.5 FS | met |
-| convert, clocks from supply ramp | at most 64 | 42 | fast, -0.5 FS | met |
-| convert_tt, -6 dBFS tone | at most 0.02 FS | 0.0042 FS | tt, 40 kHz mode | met |
-| psrr, worst of 20 samples | at least 50 dB | 57.4 dB | slow | met |
-| noise, 1 Hz to 40 kHz | at most 15 uVrms | 82.4 uVrms | slow, 85 C | missed (58.6 at best) |
-| quantizer, 1 mV | at most 5 ns | 1.53 ns | slow, 0 C | met (schematic core) |
-| power, 40 kHz mode | at most 500 uW | 419 uW | tt | met |
-| ota_pm | at least 60 deg | 53.8 deg | fast, 0 C | missed at three of six runs |
-| cmfb_pm | at least 45 deg | 66.3 deg | fast, 0 C | met |
+| impulse, samples 1 to 8 | at most 10% | 7.02% | fast, 10 kHz mode | missed at slow, 10 kHz (drift check) |
+| dc_mean | at most 0.02 FS | 0.0156 FS | slow, -0.5 FS | met |
+| dc_swing | at most 0.3 V | 0.256 V | fast, -0.5 FS | met, 15% margin |
+| convert, clocks from supply ramp | at most 64 | 50 | slow, -0.5 FS | met |
+| convert_tt, -6 dBFS tone | at most 0.02 FS | 0.0052 FS | tt, 40 kHz mode | met |
+| psrr, worst of 20 samples | at least 50 dB | 54.6 dB | slow | met |
+| noise, 1 Hz to 40 kHz | at most 15 uVrms | 14.3 uVrms | slow, 85 C | met |
+| quantizer, 1 mV | at most 5 ns | 4.27 ns | slow, 0 C | met |
+| power, 40 kHz mode | at most 500 uW | 437 uW | tt | met |
+| ota_pm | at least 60 deg | 66.5 deg | fast, 0 C | met |
+| cmfb_pm | at least 45 deg | 64.0 deg | fast, 0 C | met |
 | startup | at most 10 us | 0 us | every corner, both ramps | met |
-| trim (project row) | at most 4.8% | 9.64% | slow, 85 C | missed at two crossings |
+| restart (project row) | at most 2 us | 0.118 us | slow | met |
+| trim (project row) | at most 4.8% | 4.70% | slow, 85 C, 10 kHz mode | met |
 | sndr_10k, sndr_40k, agreement | | | | model not built yet |
 | decimator, reset, route, slack | | | | decimator not built yet |
 
-The impulse errors of the other runs are 7.2% (tt, 10 kHz), 4.0% (tt, 40 kHz),
-3.0% (fast, 40 kHz), 1.8% (slow, 40 kHz) and 1.6% (slow, 10 kHz). The open rows
-and their reasons are in `signoff/pending`.
+The impulse errors of the other runs are 6.53% (tt, 10 kHz), 3.36% (slow,
+40 kHz), 2.13% (tt, 40 kHz) and 1.82% (fast, 40 kHz). At slow in the 10 kHz mode
+the baseline of the two copies drifts 0.58 units from the ideal loop, against 0.5,
+so that run gives no figure. The open rows and their reasons are in
+`signoff/pending`. The corners beyond the locked three and the mismatch runs are
+in `doc/crossings.md`.
 
 ### Trim codes
 
-The trim search runs in the 40 kHz mode and the code serves both modes. The
-residual is the worse integrator in either mode.
+Each trimmed bench searches its own mode's code at the corner it simulates. The
+residual is the worse integrator.
 
-| Corner | 0 C | 85 C |
-|---|---|---|
-| tt | code 5, 3.9% | code 2, 2.9% |
-| slow | code 2, 1.3% | code 0, 9.6% (out of range) |
-| fast | code 7, 5.5% (out of range) | code 5, 3.6% |
+| Corner | 40 kHz, 0 C | 40 kHz, 85 C | 10 kHz, 0 C | 10 kHz, 85 C |
+|---|---|---|---|---|
+| tt | code 5, 2.50% | code 2, 0.77% | code 5, 4.11% | code 2, 0.73% |
+| slow | code 2, 1.74% | code 0, 3.89% | code 2, 1.20% | code 0, 4.70% |
+| fast | code 7, 4.64% | code 5, 1.62% | code 7, 3.33% | code 5, 3.62% |
 
-At the locked corners the codes are 4 (tt, 27 C), 2 (slow, 0 C) and 5 (fast, 85 C).
+At the locked corners the codes are 4 (tt, 27 C), 2 (slow, 0 C) and 5 (fast,
+85 C) in both modes.
 
 ## Getting started
 
@@ -91,6 +97,8 @@ While you design, run one bench at one corner:
 ```
 signoff sim signoff/ocadel.toml trim --corner tt
 make pulses   # feedback pulses of both modes and the calculator's element values
+make layout   # the drawn core, build/gds/core.gds
+make crossings mismatch   # the corners beyond the locked three, and mismatch (doc/crossings.md)
 ```
 
 ## Pins
@@ -111,19 +119,22 @@ make pulses   # feedback pulses of both modes and the calculator's element value
 | File | Block |
 |---|---|
 | `circuits/bias.spice` | beta multiplier on rsil with a start-up branch that turns itself off, 5 uA to each OTA |
-| `circuits/ota.spice` | fully differential two-stage Miller OTA with continuous-time CMFB |
+| `circuits/ota.spice` | fully differential two-stage Miller OTA: large replica-biased first-stage loads, a CMFB amplifier that steers the input tail and the output sinks, bias that follows the trim code |
 | `circuits/int1.spice`, `int2.spice` | integrators: OTA, input legs of each mode, trimmed capacitor bank |
 | `circuits/dac_slow.spice` | slow NRZ DAC, one Rdac1 leg per mode, selected by its own switches |
 | `circuits/decoder.spice` | static thermometer decoder of the trim code |
-| `circuits/core.spice` | clock buffer, StrongARM, SR latch, retiming flip-flop, fast DAC, bitstream buffer |
+| `circuits/core.spice` | clock buffer, StrongARM, SR latch, retiming flip-flop, fast DAC, bitstream buffer; drawn by `layout/core.py` |
 | `circuits/sdm.spice` | the modulator |
 
 ## Verification
 
 Every bench is an ngspice deck in `benches/`. The RC-dependent benches
 (`impulse`, `dc`, `sine`) are run by `python/ocadel/bench.py`, which first runs
-the trim search at the corner being simulated, in the 40 kHz mode, and then the
-bench's own deck with that code in either mode. Measurements on waveforms are in
+the trim search at the corner being simulated, in the bench's own mode, and then
+the bench's deck with that code. The search measures the code nearest nominal and
+moves one code at a time, and each new code runs one settling segment before it
+is measured. Every bench that holds the core simulates its extracted layout
+(`make extracted`), with its parallel fingers and MIM units merged. Measurements on waveforms are in
 `python/ocadel/measure.py` and have their own tests in `tests/python/`.
 
 ### Simulation cost
@@ -153,3 +164,5 @@ in the 40 kHz mode 14.6 minutes against 12. Both stand in `signoff/pending`.
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them
 - `doc/design_notes.md`: design failures met, with cause and fix
+- `doc/crossings.md`: the crossing corners and the mismatch runs, written by `scripts/crossings.py`
+- `doc/core_layout.png`: the drawn core, drawn by `scripts/plot_layout.py`

@@ -476,3 +476,18 @@ in `dc` (fast not run, taken as tt), 19 in `sine` (the 40 kHz run scaled from 41
 measured cost (trim 6.2, stability 5.6, psrr 4, quantizer 3.5, noise 1.0), about 93
 minutes before `restart`, which was not run here. The longest run is the 40 kHz sine
 run, about 9.3 minutes.
+
+### Open: the 10 kHz mode's baseline ramp
+
+In the `impulse` bench at slow (ss, 1.08 V, 0 C, wcs passives) the 10 kHz mode's
+baseline moves away from the ideal loop's by about 0.06 units a clock, so the run
+stops on the drift check (0.58 units after 11 clocks, CI run of 8b0f1b1). At the
+slow_hot crossing it reads 0.65 (`make crossings`). The ramp is linear, which
+needs a constant offset at the first integrator's output or a constant current
+into the second, and the zero-input bit pattern (1010...) has no DC content. It
+is there with the copies started from their operating point and from VCM. The
+10 kHz mode's doublet samples also rise about 0.94 a clock at every corner
+(samples 1 to 8 read 1.91 to 8.41 at tt, against 2 to 9), where the 40 kHz mode's
+rise 0.98. The two may share a cause in the 10 kHz paths (the long Rfast and Rdac1
+legs, or the idle 40 kHz legs), but none of these was isolated in a bench of its
+own. The row stays in `signoff/pending`.
