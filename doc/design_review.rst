@@ -153,8 +153,9 @@ so and stands in ``signoff/pending``.
        in equal ratio steps on sweeps of every code at the two crossings
        (``scripts/trim_legs.py``), and the Cff banks follow the C2 bank within
        0.34%.
-     - ``trim`` row at every corner and both temperature ends; ``impulse`` at
-       the crossings (``make crossings``).
+     - ``trim`` row at every corner and both temperature ends (4.70% at worst,
+       slow, 85 C, CI run of 8b0f1b1); ``impulse`` at the crossings
+       (``make crossings``).
    * - 19
      - The modes' effective RC differed by 1.4% at one code.
      - medium
@@ -166,9 +167,11 @@ so and stands in ``signoff/pending``.
        DAC's unequal edges.
      - medium
      - The fast DAC's switches take both ends of a leg from one pair of gate
-       lines, and the faster OTA shortened the integrators' lags to 0.115 T and
-       0.200 T, which the calculator absorbs.
-     - ``dc_swing`` row, 10% margin to 0.3 V at every corner.
+       lines, which cut the skew of the reference ends from 142 to 23 ps at tt
+       (schematic). The faster OTA shortened the integrators' lags to 0.115 T
+       and 0.200 T, which the calculator absorbs.
+     - ``dc_swing`` row: 0.256 V at worst (fast, -0.5 FS), 15% margin to
+       0.3 V, CI run of 8b0f1b1 with the extracted core.
    * - 21
      - Runs stopped on 'timestep too small' without a known cause.
      - medium
