@@ -61,10 +61,10 @@ def stamp():
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
 
 
-def simulate(folder, arguments):
+def simulate(folder, arguments, jobs=2):
     """Run one signoff sim into its own folder, keeping its output and stamp beside it."""
     folder.parent.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, *arguments, "-j", "2", "--out", str(folder.relative_to(ROOT))]
+    command = ["signoff", "sim", CONFIG, *arguments, "-j", str(jobs), "--out", str(folder.relative_to(ROOT))]
     log(" ".join(command))
     record = stamp() | {"command": " ".join(command)}
     with open(folder.with_suffix(".log"), "w") as output:
@@ -75,7 +75,7 @@ def simulate(folder, arguments):
     return done.returncode
 
 
-def run_crossings(only=None, chosen=None):
+def run_crossings(only=None, chosen=None, jobs=2):
     benches = {bench["name"] for bench in load(CONFIG)["bench"]}
     failed = 0
     for corner in crossing_corners():
@@ -89,16 +89,16 @@ def run_crossings(only=None, chosen=None):
                 continue
             folder = OUT / corner["name"] / bench
             arguments = [bench, "--corner", corner["name"], "--at", f"temp={corner['temp']}", *EXTRA.get(bench, [])]
-            failed += simulate(folder, arguments) != 0
+            failed += simulate(folder, arguments, jobs) != 0
     return failed
 
 
-def run_mismatch(only=None):
+def run_mismatch(only=None, jobs=2):
     failed = 0
     for bench, samples in MISMATCH:
         if only and bench not in only:
             continue
-        failed += simulate(OUT / "mismatch" / bench, [bench, "--corner", "tt", "--samples", str(samples)]) != 0
+        failed += simulate(OUT / "mismatch" / bench, [bench, "--corner", "tt", "--samples", str(samples)], jobs) != 0
     return failed
 
 
@@ -355,13 +355,14 @@ def main(argv=None):
     parser.add_argument("step", choices=["run", "mismatch", "doc"])
     parser.add_argument("--corner", action="append", help="only these crossing corners (run)")
     parser.add_argument("--bench", action="append", help="only these benches (run, mismatch)")
+    parser.add_argument("--jobs", type=int, default=2, help="runs at once in each signoff sim (run, mismatch)")
     parser.add_argument("--out", type=Path, default=OUT, help="folder of the runs (doc)")
     parser.add_argument("--doc", type=Path, default=DOC, help="document to write (doc)")
     args = parser.parse_args(argv)
     if args.step == "doc":
         document(args.out, args.doc)
         return 0
-    failed = run_crossings(args.corner, args.bench) if args.step == "run" else run_mismatch(args.bench)
+    failed = run_crossings(args.corner, args.bench, args.jobs) if args.step == "run" else run_mismatch(args.bench, args.jobs)
     if failed:
         log(f"{failed} signoff runs exited non-zero, for a missed row or a failed run; the document lists them")
     return 1 if failed else 0
