@@ -197,6 +197,22 @@ def point_failure(folder):
     return ""
 
 
+def point_figure(folder, figure):
+    """The figure that a point's bench printed as 'name = number', when signoff kept no value for the row."""
+    name = figure.split(".")[-1]
+    for log_name in ("command.log", "run.log"):
+        path = folder / log_name
+        if path.is_file():
+            found = re.findall(rf"^{re.escape(name)} = (\S+)$", path.read_text(errors="replace"), re.MULTILINE)
+            if found:
+                try:
+                    value = float(found[-1])
+                except ValueError:
+                    return None
+                return value if math.isfinite(value) else None
+    return None
+
+
 def cell(row, corner, result):
     """One row at one corner: each point's value or failure, and signoff's status when not met."""
     if result["error"] or not result["stamp"]:
@@ -210,8 +226,12 @@ def cell(row, corner, result):
     for point in points or [None]:
         value = values.get(point.name) if point else None
         label = condition(point.name, corner) if point else ""
+        printed_value = point_figure(point, row["figure"]) if point and value is None else None
         if isinstance(value, float):
             text = f"{value:.4g}"
+        elif printed_value is not None:
+            # signoff keeps no values of a row that one of its runs failed
+            text = f"{printed_value:.4g} (the bench's print, the row not measured)"
         elif value is not None:
             text = f"failed (unreadable value {value!r})"
         else:

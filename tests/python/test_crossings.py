@@ -122,3 +122,29 @@ def test_a_malformed_values_file_is_a_failure(tmp_path):
     doc = tmp_path / "crossings.md"
     crossings.document(out, doc)
     assert cells_by_corner(doc.read_text(), "noise")["slow_hot"].startswith("failed (values.csv has a line")
+
+
+def test_a_run_beside_a_failed_one_keeps_its_printed_figure(tmp_path):
+    print("crossings: a passing impulse run whose row signoff left unmeasured")
+    out = tmp_path / "crossings"
+    run(out, "ss_bcs_cold", "impulse", [], {"impulse": ("at most 10", "not measured")},
+        failed=[("ss_bcs_cold mode=1 temp=0.0", "the baseline drifts 0.61 units from the ideal loop")])
+    passing = out / "ss_bcs_cold/impulse/spec/impulse/ss_bcs_cold_mode_0_temp_0.0"
+    passing.mkdir(parents=True)
+    (passing / "command.log").write_text("bench: running\nerror_pct = 2.125\n")
+    doc = tmp_path / "crossings.md"
+    crossings.document(out, doc)
+    assert cells_by_corner(doc.read_text(), "impulse")["ss_bcs_cold"] == (
+        "10 kHz mode: 2.125 (the bench's print, the row not measured); "
+        "40 kHz mode: failed (the baseline drifts 0.61 units from the ideal loop)")
+
+
+def test_a_garbled_print_is_not_a_figure(tmp_path):
+    print("crossings: a printed figure that is not a number")
+    point = tmp_path / "point"
+    point.mkdir()
+    (point / "command.log").write_text("error_pct = nan\n")
+    assert crossings.point_figure(point, "impulse.error_pct") is None
+    (point / "command.log").write_text("error_pct = 4.2x\n")
+    assert crossings.point_figure(point, "impulse.error_pct") is None
+    assert crossings.point_figure(tmp_path / "missing", "impulse.error_pct") is None
