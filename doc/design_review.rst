@@ -189,4 +189,5 @@ so and stands in ``signoff/pending``.
        sine run ends with its tone period, and each extracted core's parallel
        fingers and MIM units are merged into instances. Rfast is split into
        segments of 1 mm or less, each drawn as one device.
-     - CI time; README table.
+     - CI run of 0d3a74b: 114 CPU minutes, 11.0 at most a run, 27 minutes on
+       eight cores; README table.

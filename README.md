@@ -36,7 +36,9 @@ Every figure below comes from one sign-off run, `.ci/run` on a clean clone of
 commit 8b0f1b1 (2026-12-21), at the three locked corners (tt: 1.2 V, 27 C; slow:
 ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The blocks
 are simulated from their SPICE netlists and the core (quantizer, retiming
-flip-flop and fast DAC) from its extracted layout. That run ended SIGNOFF OPEN.
+flip-flop and fast DAC) from its extracted layout. That run ended SIGNOFF OPEN,
+and the same run on commit 0d3a74b, which changed only documents and a comment of
+`scripts/cpu_table.py`, gave the same figures.
 
 | Row | Limit | Measured, worst | Where | Status |
 |---|---|---|---|---|
@@ -139,26 +141,29 @@ is measured. Every bench that holds the core simulates its extracted layout
 
 ### Simulation cost
 
-The table is written by `scripts/cpu_table.py` from the same run. Each run is
-one single-threaded ngspice, eight at a time on eight cores, so its wall time
-stands for its CPU time.
+The table is written by `scripts/cpu_table.py` from the run of 0d3a74b, in which
+nothing else ran on the machine. Each run is one single-threaded ngspice, eight at
+a time on eight cores, so its wall time stands for its CPU time.
 
 | Bench | Runs | Clocks a run | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
-| dc | 6 | 45 + 320 | 57.6 | 10.0 |
+| dc | 6 | search + 320 | 50.1 | 10.5 |
 | decoder | 3 | 8 codes | 0.1 | 0.0 |
-| impulse | 6 | 45 + 2 x 12 | 18.2 | 3.6 |
-| noise | 6 | .noise | 1.0 | 0.2 |
-| psrr | 60 | ac | 17.2 | 0.5 |
-| quantizer | 6 | 16 | 3.5 | 0.6 |
-| sine | 2 | 45 + 416 | 27.3 | 14.6 |
-| stability | 6 | ac | 5.6 | 3.0 |
+| impulse | 6 | search, start point, 2 copies x 12 | 10.2 | 1.8 |
+| noise | 6 | .noise | 0.3 | 0.1 |
+| psrr | 60 | ac | 3.8 | 0.1 |
+| quantizer | 6 | 16 | 4.3 | 0.8 |
+| restart | 6 | 2.5 us | 12.0 | 3.7 |
+| sine | 2 | search + 384 | 21.4 | 11.0 |
+| stability | 6 | ac | 7.4 | 1.4 |
 | startup | 12 | ramp | 0.1 | 0.0 |
-| trim | 6 | 2 x 45 | 6.2 | 1.1 |
-| all | | | 136.8 | |
+| trim | 6 | 2 searches | 4.0 | 0.8 |
+| all | | | 113.6 | |
 
-The whole run takes 137 CPU minutes against the budget of 120, and the sine run
-in the 40 kHz mode 14.6 minutes against 12. Both stand in `signoff/pending`.
+The whole sign-off takes 114 CPU minutes against the budget of 120, the longest
+run is the 40 kHz sine run at 11.0 minutes against 12, and `.ci/run` took 27
+minutes on eight cores. The core's own sign-off (`signoff/core.toml`) adds about
+2 minutes.
 
 ## Documents
 
