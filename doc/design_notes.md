@@ -491,3 +491,15 @@ is there with the copies started from their operating point and from VCM. The
 rise 0.98. The two may share a cause in the 10 kHz paths (the long Rfast and Rdac1
 legs, or the idle 40 kHz legs), but none of these was isolated in a bench of its
 own. The row stays in `signoff/pending`.
+
+### Open: the restart deck's balance at ss_bcs_cold
+
+The `restart` deck drives each integrator at the input level that balances its
+static DAC, computed from the resistor lengths (`tests/python/test_restart_balance.py`
+keeps the levels in step with the circuit files). At the ss_bcs_cold crossing (ss,
+bcs passives, 1.08 V, 0 C) that level leaves about 0.15% of imbalance at the second
+integrator, whose rest run then drifts 44 mV in its 2.5 us, and the railed starts
+end 12 mV from it against the 10 mV of the row (`make crossings`). A 3% imbalance
+on the same deck rails the rest run, so the deck needs a balance measured at each
+corner, for example by nulling the rest run's drift before the railed runs. It is
+listed in `signoff/pending`.
