@@ -1,4 +1,9 @@
 front-end input-referred noise
+.param mode=1 trim_code=4 band=40k
+.csparam band={band}
+.param t0={trim_code - 2 * floor(trim_code / 2)}
+.param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
+.param t2={floor(trim_code / 4)}
 .include circuits/int1.spice
 .include circuits/int2.spice
 
@@ -25,11 +30,16 @@ EIN inn_s vic vd 0 -0.5
 RIP inp_s inp 100
 RIN inn_s inn 100
 
-* 40 kHz mode, trim code 4, the code nearest the nominal capacitors
-RMODE vdda mode 1k
-RT2 vdda trim2 1k
-RT1 trim1 0 1k
-RT0 trim0 0 1k
+* 40 kHz mode and trim code 4, the code nearest the nominal capacitors, unless the
+* model bench sets its own
+VMODE mode_s 0 {mode * vdd}
+RMODE mode_s mode 1k
+VT2 trim2_s 0 {t2 * vdd}
+RT2 trim2_s trim2 1k
+VT1 trim1_s 0 {t1 * vdd}
+RT1 trim1_s trim1 1k
+VT0 trim0_s 0 {t0 * vdd}
+RT0 trim0_s trim0 1k
 
 * bit held high by two inverters on VDDA, as from the retiming flip-flop
 XDBP b 0 vdda vdda sg13_lv_pmos w=2u l=0.13u
@@ -87,12 +97,22 @@ end
 * Refer the differential output noise to the differential input. The circuit is reset
 * first, because source stepping from the previous solution fails.
 reset
-noise v(out1p, out1n) VID dec 20 1 40k
+noise v(out1p, out1n) VID dec 20 1 $&band
 let total = inoise_total * 1e6
 if $broken = 1
   echo "noise: FAIL, an output common mode is over 10 mV from VCM"
   let total = 1000
 end
 echo "inoise_uvrms = $&total"
+
+* open-loop gain of each OTA at 1 Hz, output over summing node, for the model
+reset
+ac lin 1 1 1
+let ota1 = mag(v(out1p) - v(out1n)) / mag(v(sum1p) - v(sum1n))
+let ota2 = mag(v(out2p) - v(out2n)) / mag(v(sum2p) - v(sum2n))
+let ota1_db = db(ota1)
+let ota2_db = db(ota2)
+echo "ota1_gain_db = $&ota1_db"
+echo "ota2_gain_db = $&ota2_db"
 .endc
 .end

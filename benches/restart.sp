@@ -73,7 +73,9 @@ CBS bs 0 100f
 * both integrators' outputs at the start level, the flip-flop at B = 1
 .ic v(x1p)={start} v(x1n)={start} v(x2p)={start} v(x2n)={start}
 .ic v(xcore.xff.m1)={vdd} v(xcore.xff.m2)=0 v(xcore.xff.m3)={vdd}
-.option method=gear reltol=1e-4
+* KLU, reltol 1e-3 and a 5 ns step take two thirds off the run; the figure is judged
+* at 10 mV
+.option method=gear reltol=1e-3 klu
 
 .control
 set num_threads=1
@@ -91,7 +93,7 @@ foreach level 0 1 2
   end
   alterparam start = $&value
   reset
-  tran 2n 2.5u 0 2n
+  tran 5n 2.5u 0 5n
   linearize x1p x1n x2p x2n
   if $level = 0
     set rest = $curplot

@@ -68,5 +68,10 @@ CBS bs 0 100f
 set num_threads=1
 set noaskquit
 save v(x1p) v(x1n) v(x2p) v(x2n)
+* inputs and DAC-side nodes of both modes, from which the model bench takes its pulses
+save v(in1p) v(in1n) v(in2p) v(in2n) v(s1p) v(s1n) v(s2p) v(s2n)
+save v(xdac1.p1c) v(xdac1.n1c) v(xdac1.p0c) v(xdac1.n0c)
+save v(xcore.xdac.xp1.r3) v(xcore.xdac.xn1.r3) v(xcore.xdac.xp0.r3) v(xcore.xdac.xn0.r3)
+save v(xcore.xdac.xp1.ref) v(xcore.xdac.xn1.ref) v(xcore.xdac.xp0.ref) v(xcore.xdac.xn0.ref)
 .endc
 .end

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, model, parameters, spectrum
 from .design import MODES, STATE1_V, STATE2_V, FULL_SCALE_V
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -190,6 +190,24 @@ TRIM_PLANS = {
     0: TrimPlan(settle=1, segment=4, step_at=2.25, before=(1.5, 2.2), after=(3.0, 3.85), clock_at=3.9),
 }
 TRIM_FIRST_CODE = 4
+# differential waves that the model bench reads from the search's whole transient
+CAPTURE_WAVES = {
+    "x1": "v(x1p)-v(x1n)", "x2": "v(x2p)-v(x2n)",
+    "in1": "v(in1p)-v(in1n)", "in2": "v(in2p)-v(in2n)",
+    "slow": "v(xdac1.p{m}c)-v(s1p)-v(xdac1.n{m}c)+v(s1n)",
+    "fast_r": "v(xcore.xdac.xp{m}.r3)-v(s2p)-v(xcore.xdac.xn{m}.r3)+v(s2n)",
+    "fast_c": "v(xcore.xdac.xp{m}.ref)-v(s2p)-v(xcore.xdac.xn{m}.ref)+v(s2n)",
+}
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    """The chosen code, its residual, every measured code's RC ratios and the start of its segment."""
+    code: int
+    residual: float
+    ratios: dict
+    starts: dict
+    capture: object = None
 TRIM_STEP_FS = 0.3
 TRIM_STEP_DIVIDERS = (10, 10.2, 10.6)
 TRIM_SENTINEL = "trim-search-ready"
@@ -314,7 +332,7 @@ def segment_ratios(sim, plan, period, start):
     return (first / (FULL_SCALE_V * period / STATE1_V), second / (period * STATE1_V / STATE2_V))
 
 
-def trim_search(sim, mode, sweep=False):
+def trim_search(sim, mode, sweep=False, capture=False):
     """Measure the integrators' effective RC, one code a segment, and choose the code.
 
     The search runs in one transient. At the end of a measured segment it
@@ -322,7 +340,8 @@ def trim_search(sim, mode, sweep=False):
     measure.next_trim_code picks; with sweep it measures every code in turn.
     Each new code runs one settling segment before its measured one.
     After 'timestep too small' the whole search runs again with a finer step
-    limit, as Simulation.run does.
+    limit, as Simulation.run does. With capture, the whole transient's
+    CAPTURE_WAVES are read back as (time, {name: wave}).
     """
     plan, period = TRIM_PLANS[mode], MODES[mode].period_s
     bounds = trim_bounds(plan, period)
@@ -334,7 +353,7 @@ def trim_search(sim, mode, sweep=False):
         log(f"searching in mode {mode} at {sim.corner}" + (f", step limit T/{divider:.1f}" if attempt else ""))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         session = Session(sim, deck, tag)
-        ratios = {}
+        ratios, starts, waves = {}, {}, None
         try:
             tstep = period / divider
             session.send(f"stop when time > {bounds[1]:.9e}",
@@ -342,6 +361,7 @@ def trim_search(sim, mode, sweep=False):
             for index, start in enumerate(bounds[::2]):
                 session.send("wrdata trim.dat v(x1p)-v(x1n) v(x2p)-v(x2n)")
                 ratios[code] = segment_ratios(sim, plan, period, start)
+                starts[code] = start
                 log(f"ratio mode={mode} code={code} first={ratios[code][0]:.5f} second={ratios[code][1]:.5f}")
                 code = (index + 1 if index + 1 < measure.TRIM_CODES else None) if sweep else measure.next_trim_code(ratios)
                 if code is None:
@@ -351,6 +371,12 @@ def trim_search(sim, mode, sweep=False):
                 following = 2 * index + 3
                 ending = bounds[following] if following < len(bounds) else bounds[-1] + plan.segment * period
                 session.send(*vt_commands(sim, code), "delete all", f"stop when time > {ending:.9e}", "resume")
+            if capture:
+                names = list(CAPTURE_WAVES)
+                vectors = " ".join(CAPTURE_WAVES[name].format(m=mode) for name in names)
+                session.send(sim.inner_nets(f"wrdata trim_capture.dat {vectors}", "trim"))
+                time, columns = sim.table("trim_capture.dat")
+                waves = (time, {name: columns[:, index] for index, name in enumerate(names)})
         except BenchError as error:
             stuck = error.args[1] if len(error.args) > 1 else None
             if stuck is not None and attempt + 1 < len(TRIM_STEP_DIVIDERS):
@@ -364,7 +390,7 @@ def trim_search(sim, mode, sweep=False):
         chosen, residual = measure.choose_trim(ratios)
         log(f"mode {mode}: code {chosen}, residual {100 * residual:.2f}%, {len(ratios)} codes measured "
             f"in {seconds:.1f} CPU seconds")
-        return chosen, residual, ratios
+        return TrimResult(chosen, residual, ratios, starts, waves)
     raise BenchError(f"the trim search failed in mode {mode}")
 
 
@@ -372,9 +398,9 @@ def bench_trim(sim):
     sweep = bool(sim.parameter("sweep", 0))
     results = {mode: trim_search(sim, mode, sweep) for mode in (1, 0)}
     for mode, name in ((1, "40k"), (0, "10k")):
-        print(f"trim_code_{name} = {results[mode][0]}")
-        print(f"residual_{name}_pct = {100 * results[mode][1]:.3f}")
-    print(f"residual_pct = {100 * max(result[1] for result in results.values()):.3f}")
+        print(f"trim_code_{name} = {results[mode].code}")
+        print(f"residual_{name}_pct = {100 * results[mode].residual:.3f}")
+    print(f"residual_pct = {100 * max(result.residual for result in results.values()):.3f}")
 
 
 # loop impulse response
@@ -400,7 +426,7 @@ LATCH_HIGH = ("outp", "xlat.s", "xlat.qi")
 LATCH_LOW = ("outn", "xlat.r", "xlat.qb")
 
 
-def drive_copies(sim, bits, other, period, params):
+def drive_copies(sim, bits, other, period, params, at_common_mode=False):
     """Write the D patterns of the two copies and their starting state.
 
     The flip-flops start at B = 0 with their slave latches set to match, or
@@ -425,40 +451,156 @@ def drive_copies(sim, bits, other, period, params):
     latches = [sim.inner_nets(line, "loop_filter") for line in latches]
     start.write_text("\n".join(["* flip-flops at B = 0, comparators and latches at 1"] + flops + latches) + "\n")
     names = [f"{node}_{copy}" for copy in "ab" for node in START_NODES]
-    try:
-        sim.run("loop_filter", "loop_filter_op", dict(params, settle=1), extra="loop_filter_drive.spice", retries=0)
-        values = np.loadtxt(sim.folder / "loop_filter_start.dat", ndmin=2)[0, 1::2]
-        if values.size != len(names) or not np.all(np.isfinite(values)):
-            raise BenchError("the operating point of the copies is incomplete")
-    except (BenchError, OSError, ValueError) as error:
-        # the drift measure allows a start offset, so VCM serves when the point is not found
-        log(f"no operating point for the start ({error}); starting both copies at VCM")
-        values = np.full(len(names), 0.6)
+    values = np.full(len(names), 0.6)
+    if at_common_mode:
+        log("starting both copies at VCM")
+    else:
+        try:
+            sim.run("loop_filter", "loop_filter_op", dict(params, settle=1), extra="loop_filter_drive.spice", retries=0)
+            values = np.loadtxt(sim.folder / "loop_filter_start.dat", ndmin=2)[0, 1::2]
+            if values.size != len(names) or not np.all(np.isfinite(values)):
+                raise BenchError("the operating point of the copies is incomplete")
+        except (BenchError, OSError, ValueError) as error:
+            # the drift measure allows a start offset, so VCM serves when the point is not found
+            log(f"no operating point for the start ({error}); starting both copies at VCM")
+            values = np.full(len(names), 0.6)
     states = " ".join(f"v({name})={value:.6f}" for name, value in zip(names, values))
     start.write_text("\n".join(["* integrators and flip-flops at their start"] + flops + [f".ic {states}"]) + "\n")
     return "loop_filter_drive.spice"
 
 
-def bench_impulse(sim):
-    mode = int(sim.parameter("mode"))
-    period = MODES[mode].period_s
-    code, _, _ = trim_search(sim, mode)
-    # the copies start with empty integrators and the DAC at -1, so y starts at zero
+def impulse_patterns():
+    """Bits of the ideal loop at zero input, and the same with one adjacent pair swapped.
+
+    The copies start with empty integrators and the DAC at -1, so y starts at zero.
+    """
     bits, ideal_inputs = measure.ideal_loop_bits(IMPULSE_CLOCKS, x2_start=-0.875)
     swapped = bits.copy()
     swapped[[SWAP_AT, SWAP_AT + 1]] = swapped[[SWAP_AT + 1, SWAP_AT]]
+    return bits, swapped, ideal_inputs
+
+
+def transistor_impulse(sim, mode, code, from_rest=False):
+    """Run the two copies of the loop filter and return samples 1..8 of the impulse response.
+
+    The copies start from their own operating point and the baseline's drift
+    is checked, or with from_rest, they start at VCM as the model does and
+    the drift is not checked.
+    """
+    period = MODES[mode].period_s
+    bits, swapped, ideal_inputs = impulse_patterns()
     params = {"mode": mode, "trim_code": code, "clocks": IMPULSE_CLOCKS}
     clock_drive(sim, period, IMPULSE_CLOCKS, start_high=True)
-    drive = drive_copies(sim, bits, swapped, period, params)
+    drive = drive_copies(sim, bits, swapped, period, params, at_common_mode=from_rest)
     sim.run("loop_filter", f"impulse_mode{mode}", params, extra=drive)
     time, waves = sim.table("impulse.dat")
     instants = np.arange(IMPULSE_CLOCKS) * period
     base = sample(time, waves[:, 0], instants)
     other = sample(time, waves[:, 1], instants)
-    samples = measure.doublet_impulse(base, other, bits, SWAP_AT, STATE2_V, ideal_baseline=ideal_inputs)
-    log(f"impulse samples 1..8: {np.array2string(samples, precision=3)}")
+    samples = measure.doublet_impulse(base, other, bits, SWAP_AT, STATE2_V,
+                                      ideal_baseline=None if from_rest else ideal_inputs)
+    log(f"transistor impulse samples 1..8: {np.array2string(samples, precision=3)}")
+    return samples
+
+
+def bench_impulse(sim):
+    mode = int(sim.parameter("mode"))
+    code = trim_search(sim, mode).code
+    samples = transistor_impulse(sim, mode, code)
     print(f"trim_code = {code}")
     print(f"error_pct = {measure.impulse_error_pct(samples):.3f}")
+
+
+# real-number model
+
+TONE_CLOCKS = 2 ** 15
+TONE_SETTLE = 512
+TONE_AMPLITUDE = 10 ** (-6 / 20)
+# the tone's bin, prime and near a third of the band, so that its third harmonic is in band
+TONE_BIN = 41
+BAND_EDGE_BIN = TONE_CLOCKS // 256
+NOISE_SEEDS = {1: 4001, 0: 4002}
+
+
+def figure(output, name):
+    """Return the number that a deck printed as `name = value`."""
+    found = re.findall(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the deck printed {name} {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"the deck printed {name} as {found[0]}") from None
+
+
+def block_parameters(sim, mode, with_noise):
+    """Simulate the blocks at this corner and return the model's parameters for one mode.
+
+    The trim search gives the code and both integrators' effective RC; its
+    measured segment at that code gives each DAC path's edge and each
+    integrator's lag, from which the calculator gives a1 to a3. The noise deck
+    at that code gives the OTAs' open-loop gains and the input-referred noise.
+    """
+    plan, period = TRIM_PLANS[mode], MODES[mode].period_s
+    search = trim_search(sim, mode, capture=True)
+    code = search.code
+    r1, r2 = search.ratios[code]
+    time, waves = search.capture
+    fit = parameters.segment_fit(time, waves, search.starts[code], period, plan.step_at, plan.after[1])
+    a1, a2, a3 = parameters.loop_coefficients(fit.edges, fit.tau1, fit.tau2)
+    log(f"mode {mode}, code {code}: RC over nominal {r1:.4f} and {r2:.4f} ({fit.rc[0]:.4f} and {fit.rc[1]:.4f} "
+        f"in the lag fits), lags {fit.tau1:.3f} and {fit.tau2:.3f} T, calculator a = {a1:.3f} {a2:.3f} {a3:.3f}")
+
+    band = MODES[mode].bandwidth_hz
+    output = sim.run("noise", f"noise_mode{mode}", {"mode": mode, "trim_code": code, "band": band})
+    ota1, ota2 = (10 ** (figure(output, f"ota{k}_gain_db") / 20) for k in (1, 2))
+    gain1, gain2 = parameters.integrator_gains(ota1, ota2, a1, a2)
+    noise_v = figure(output, "inoise_uvrms") * 1e-6
+    if "FAIL" in output:
+        raise BenchError(f"the noise deck failed at code {code}; see noise_mode{mode}.log")
+    # white noise of the same power in the band as the .noise estimate
+    density = noise_v / np.sqrt(band) / FULL_SCALE_V if with_noise else 0.0
+    log(f"mode {mode}: OTA gains {ota1:.0f} and {ota2:.0f}, integrator DC gains {gain1:.0f} and {gain2:.0f} units, "
+        f".noise estimate {noise_v * 1e6:.2f} uVrms to {band / 1e3:.0f} kHz")
+    values = model.ModelParameters(
+        period_s=period, r1=r1, r2=r2, gain1=gain1, gain2=gain2, tau1=fit.tau1, tau2=fit.tau2,
+        a1=a1, a2=a2, a3=a3, noise_density=density, seed=NOISE_SEEDS[mode], edge_step=parameters.EDGE_STEP,
+        edge_slow=fit.edges["slow"], edge_fast_r=fit.edges["fast_r"], edge_fast_c=fit.edges["fast_c"])
+    return code, values
+
+
+def bench_model(sim):
+    for mode, name in ((1, "40k"), (0, "10k")):
+        code, values = block_parameters(sim, mode, with_noise=True)
+        bits = model.run_tone(values, sim.folder / f"model_mode{mode}", TONE_AMPLITUDE, TONE_BIN,
+                              TONE_CLOCKS, TONE_SETTLE)
+        np.savetxt(sim.folder / f"model_bits_mode{mode}.txt", bits, fmt="%d",
+                   header=f"model bitstream, corner {sim.corner}, mode {mode}, tone in bin {TONE_BIN}")
+        sndr = spectrum.sndr_db(bits, TONE_BIN, BAND_EDGE_BIN)
+        log(f"mode {mode}: SNDR {sndr:.2f} dB over {TONE_CLOCKS} clocks, tone in bin {TONE_BIN}")
+        print(f"trim_code_{name} = {code}")
+        print(f"sndr_{name}_db = {sndr:.3f}")
+
+
+def bench_agreement(sim):
+    mode = int(sim.parameter("mode"))
+    code, values = block_parameters(sim, mode, with_noise=False)
+    bits, swapped, ideal_inputs = impulse_patterns()
+    folder = sim.folder / f"model_mode{mode}"
+    base = model.run_pattern(values, folder, bits)
+    other = model.run_pattern(values, folder, swapped)
+    predicted = measure.doublet_impulse(base, other, bits, SWAP_AT, 1.0)
+    log(f"model impulse samples 1..8: {np.array2string(predicted, precision=3)}")
+    measured = transistor_impulse(sim, mode, code, from_rest=True)
+    error = 100.0 * np.max(np.abs(predicted - measured)) / np.max(np.abs(measured))
+    rows = [f"{n},{a:.5f},{b:.5f},{n + 1}" for n, (a, b) in enumerate(zip(predicted, measured), start=1)]
+    (sim.folder / f"agreement_mode{mode}.csv").write_text(
+        f"# impulse samples, corner {sim.corner}, mode {mode}, trim code {code}\nsample,model,transistors,ideal\n"
+        + "\n".join(rows) + "\n")
+    log(f"against the ideal loop: model {measure.impulse_error_pct(predicted):.2f}%, "
+        f"transistors {measure.impulse_error_pct(measured):.2f}%")
+    print(f"trim_code = {code}")
+    print(f"error_pct = {error:.3f}")
 
 
 # feedback pulses for the loop coefficient calculator
@@ -482,7 +624,7 @@ def bench_pulses(sim):
     codes = {}
     for mode in (1, 0):
         period = MODES[mode].period_s
-        code, _, _ = trim_search(sim, mode)
+        code = trim_search(sim, mode).code
         codes[mode] = code
         params = {"mode": mode, "trim_code": code, "clocks": FLIP_AT + 4}
         clock_drive(sim, period, FLIP_AT + 4, start_high=True)
@@ -543,7 +685,7 @@ def bench_dc(sim):
     vin = sim.parameter("vin")
     mode = int(sim.parameter("mode", 1))
     period = MODES[mode].period_s
-    code, _, _ = trim_search(sim, mode)
+    code = trim_search(sim, mode).code
     count = DC_SETTLE + measure.DC_WINDOW
     clock_drive(sim, period, count)
     sim.run("dc", f"dc_vin{vin:+.2f}", {"mode": mode, "vin": vin, "trim_code": code, "clocks": count})
@@ -577,7 +719,7 @@ SINE_AMPLITUDE = 10 ** (-6 / 20)
 def bench_sine(sim):
     mode = int(sim.parameter("mode"))
     period = MODES[mode].period_s
-    code, _, _ = trim_search(sim, mode)
+    code = trim_search(sim, mode).code
     first, count = measure.sine_window(SINE_SETTLE, SINE_PERIOD)
     frequency = MODES[mode].bandwidth_hz
     clock_drive(sim, period, count)
@@ -623,7 +765,8 @@ def bench_offset(sim):
     print(f"offset_mv = {1e3 * offset:.3f}")
 
 
-BENCH = {"trim": bench_trim, "offset": bench_offset, "impulse": bench_impulse, "pulses": bench_pulses, "dc": bench_dc, "sine": bench_sine}
+BENCH = {"trim": bench_trim, "offset": bench_offset, "impulse": bench_impulse, "pulses": bench_pulses, "dc": bench_dc,
+         "sine": bench_sine, "model": bench_model, "agreement": bench_agreement}
 
 
 def main(argv=None):
@@ -632,7 +775,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         BENCH[args.bench](Simulation())
-    except (BenchError, measure.MeasurementError, OSError) as error:
+    except (BenchError, measure.MeasurementError, model.ModelError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

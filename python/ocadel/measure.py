@@ -344,35 +344,50 @@ def ramp_threshold(inputs, bits):
 
 # integrator settling
 
-def first_order_lag(values, step, tau):
-    """Return samples of a first-order lag of time constant tau driven by `values`."""
+def first_order_lag(values, step, tau, linear=False):
+    """Return samples of a first-order lag of time constant tau driven by `values`.
+
+    The input is held at each sample over the step that ends there, or with
+    linear, taken as straight between samples, which is exact for a sampled
+    continuous wave.
+    """
     values = _finite("lag input", values, 2)
     if tau <= 0 or step <= 0:
         raise MeasurementError("lag time constant and step must be positive")
-    weight = 1.0 - np.exp(-step / tau)
+    decay = np.exp(-step / tau)
     output = np.empty_like(values)
     state = values[0]
-    for index, value in enumerate(values):
-        state += weight * (value - state)
+    output[0] = state
+    for index in range(1, values.size):
+        value = values[index]
+        if linear:
+            slope = (value - values[index - 1]) / step
+            state = value - tau * slope + (state - values[index - 1] + tau * slope) * decay
+        else:
+            state = value + (state - value) * decay
         output[index] = state
     return output
 
 
-def fit_lag(step, drives, response, taus, fixed=None):
+def fit_lag(step, drives, response, taus, fixed=None, skip=0, linear=False):
     """Return (tau, gains) so that response is near sum(gain * lag(drive)) + lag(fixed).
 
     The gains are fitted by least squares at each tau of the grid, and the tau
     with the smallest residual is kept. An integrator with finite bandwidth acts
-    on its input current as an ideal integrator followed by such a lag.
+    on its input current as an ideal integrator followed by such a lag. The
+    first `skip` samples are left out of the fit, so that a lag started from
+    rest can settle onto a drive that was already moving.
     """
     response = _finite("lag response", response, 3)
     drives = [_finite("lag drive", drive, response.size) for drive in drives]
     if not drives:
         raise MeasurementError("no drive to fit")
+    if not 0 <= skip <= response.size - 3:
+        raise MeasurementError(f"skip of {skip} leaves too few samples to fit")
     best = None
     for tau in taus:
-        columns = np.column_stack([first_order_lag(d, step, tau) for d in drives])
-        target = response - (first_order_lag(fixed, step, tau) if fixed is not None else 0.0)
+        columns = np.column_stack([first_order_lag(d, step, tau, linear) for d in drives])[skip:]
+        target = (response - (first_order_lag(fixed, step, tau, linear) if fixed is not None else 0.0))[skip:]
         gains, *_ = np.linalg.lstsq(columns, target, rcond=None)
         residual = float(np.sum((columns @ gains - target) ** 2))
         if best is None or residual < best[0]:

@@ -307,6 +307,15 @@ def test_first_order_lag_known_answer():
         measure.first_order_lag(ramp, step, 0.0)
 
 
+def test_linear_lag_of_a_ramp_trails_by_tau():
+    step = 0.01
+    ramp = np.arange(301) * step
+    out = measure.first_order_lag(ramp, step, 0.2, linear=True)
+    assert out[-1] == pytest.approx(ramp[-1] - 0.2, abs=1e-6)
+    held = measure.first_order_lag(ramp, step, 0.2)
+    assert held[-1] == pytest.approx(ramp[-1] - 0.2 + step / 2, abs=1e-4)
+
+
 def test_fit_lag_recovers_time_constant_and_gains():
     step = 0.005
     time = np.arange(0, 3, step)
