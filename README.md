@@ -139,6 +139,73 @@ is measured. Every bench that holds the core simulates its extracted layout
 (`make extracted`), with its parallel fingers and MIM units merged. Measurements on waveforms are in
 `python/ocadel/measure.py` and have their own tests in `tests/python/`.
 
+### Real-number model
+
+`model/sdm.sv` is a real-number model of the loop for Icarus Verilog 13
+(`iverilog -g2012`). The rows sndr_10k, sndr_40k and agreement are to be measured
+on it with block parameters taken from the transistors at each corner, and the
+sign-off does not run it yet (`signoff/pending`). Time is counted in
+clock periods, the DAC level of one is full scale, and the states are in units.
+Each half period is cut into 16 steps that start at its clock edge, and the lags
+use exact exponential updates, so the ideal loop's impulse samples are n + 1 to
+within rounding.
+
+| Quantity | Equation |
+|---|---|
+| DAC level of path p (slow, fast_r, fast_c) | v_p(t) = b before + sum over recent edges of (b_k - b_(k-1)) e_p(t - t_k) |
+| first integrator | dz1/dt = (u + n - a1 v_slow - z1 / gain1) / r1 |
+| its settling lag | tau1 dx1/dt = z1 - x1 |
+| second integrator | dz2/dt = (x1 - a2 v_fast_r - z2 / gain2) / r2 |
+| direct step | w = z2 - a3 v_fast_c |
+| its settling lag | tau2 dy/dt = w - y |
+
+The comparator takes q = (y > 0) on each rising edge, and the flip-flop takes d on
+each falling edge and drives bs and the DAC (b = +1 for a 1). Each path's edge
+response e_p is 0 before its edge, linear between the values of its table, and 1
+after the table ends. The run starts at the first rising edge with z1 = x1 = 0,
+the DAC at -1 and z2 = -a3, so y starts at zero as in the transistor benches. The
+noise n is a seeded Gaussian sequence with one value a step.
+
+| Module | Ports |
+|---|---|
+| `sdm_loop` | clk, u (real, FS), d, q, bs |
+| `sdm` | clk, u, bs, with q tied to d as in the circuit's top |
+
+The clock must have a 50% duty cycle and the period of the parameter file. An
+edge more than 5% away from its expected time stops the run. Without a
+`+params=FILE` plusarg the model is the ideal loop (r1 = r2 = 1, gains of 1e30,
+no lag, a = 1, 2, 0.875, step edges, no noise, 97.65625 ns). A parameter file holds
+one `name value` pair a line, and `#` starts a comment. It must give every name
+exactly once, or the run stops.
+
+| Name | Meaning |
+|---|---|
+| period_s | clock period, s |
+| r1, r2 | effective RC over nominal |
+| gain1, gain2 | integrator DC gain in state units |
+| tau1, tau2 | settling lags, periods (0 for none) |
+| a1, a2, a3 | loop coefficients |
+| noise_density | input-referred one-sided noise density, FS per root Hz (0 for none) |
+| seed | seed of the noise |
+| edge_step | time step of the edge tables, periods |
+| edge_slow, edge_fast_r, edge_fast_c | count, then that many values of the edge response from the falling edge, at most 7 periods long |
+
+You run the model from Python through `python/ocadel/model.py`.
+`run_tone(parameters, folder, amplitude, cycles, clocks, settle)` runs
+`model/tone_tb.sv` closed loop and returns the bits after settling.
+`run_pattern(parameters, folder, bits)` runs `model/pattern_tb.sv` open loop, with
+bit n on d from 2 ns after rising edge n, and returns y at the rising edges. Each
+folder compiles its testbench once. A missing tool, a failed run or a short or
+unparsed output raises `ModelError`. `python/ocadel/spectrum.py` gives the SNDR of
+a Hann-windowed bitstream from its signal bins (the tone bin and two either side)
+and the other bins from 3 to the band edge.
+
+The tone run of the 40 kHz mode (2^15 + 512 clocks, -6 dBFS at bin 43 of 128) was
+timed with `run_tone` while other jobs shared the machine. It took 19 CPU seconds
+with the ideal parameters, where the model gives an SNDR of 83.9 dB. With
+2.8-period edge tables, lags of 0.16 and 0.24 T, gains of 800 and 600 and
+1.7e-7 FS per root Hz of noise, it took 26 CPU seconds.
+
 ### Simulation cost
 
 The table is written by `scripts/cpu_table.py` from the run of 0d3a74b, in which
