@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 SIGNOFF ?= signoff
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all setup build gmid layout extracted signoff check pytest pulses crossings mismatch crossings-doc clean
+.PHONY: all setup build gmid layout extracted signoff check pytest decimator pulses crossings mismatch crossings-doc clean
 
 all: build signoff
 
@@ -23,6 +23,10 @@ build/gmid/gmid_nmos_tt.csv: scripts/gmid.py
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests/python
+
+# the decimator's Icarus bench outside the sign-off; fails on any mismatch
+decimator:
+	$(PYTHON) -m ocadel.logic decimator --strict
 
 # the drawn core, with the kit's PCells in KLayout's Python
 layout:

@@ -57,7 +57,8 @@ and the same run on commit 0d3a74b, which changed only documents and a comment o
 | restart (project row) | at most 2 us | 0.118 us | slow | met |
 | trim (project row) | at most 4.8% | 4.70% | slow, 85 C, 10 kHz mode | met |
 | sndr_10k, sndr_40k, agreement | | | | model not built yet |
-| decimator, reset, route, slack | | | | decimator not built yet |
+| decimator, reset | at most 0 mismatches, 0 unknown outputs | | | not in this run, bench added since (Verification, Decimator) |
+| route, setup_slack, hold_slack | | | | flow not built yet |
 
 The impulse errors of the other runs are 6.53% (tt, 10 kHz), 3.36% (slow,
 40 kHz), 2.13% (tt, 40 kHz) and 1.82% (fast, 40 kHz). At slow in the 10 kHz mode
@@ -82,9 +83,9 @@ At the locked corners the codes are 4 (tt, 27 C), 2 (slow, 0 C) and 5 (fast,
 
 ## Getting started
 
-You need the machine's `signoff` command, ngspice 45, Python 3 with pip, and the
-IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Two commands do all the
-set-up on a fresh machine:
+You need the machine's `signoff` command, ngspice 45, Icarus Verilog 12 or later,
+Python 3 with pip, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+Two commands do all the set-up on a fresh machine:
 
 ```
 make          # installs the Python packages, builds the gm/ID tables, runs the sign-off
@@ -138,6 +139,31 @@ moves one code at a time, and each new code runs one settling segment before it
 is measured. Every bench that holds the core simulates its extracted layout
 (`make extracted`), with its parallel fingers and MIM units merged. Measurements on waveforms are in
 `python/ocadel/measure.py` and have their own tests in `tests/python/`.
+
+### Decimator
+
+The sinc3 decimator (`rtl/sinc3.sv`) is checked by an Icarus testbench,
+`benches/decimator_tb.sv`, which drives the bitstream on the falling edge of a
+10.24 MHz clock. Every output and the dvalid strobe at every clock are compared
+with a direct convolution of the mapped bits (+1 or -1) with the sinc3 kernel,
+in which bits before a reset count as zero. The records run in one simulation:
+
+| Record | Clocks | Outputs |
+|---|---|---|
+| all ones | 320 | 5984 and 27808 with dvalid low, then 32767 (32768 saturated) |
+| all zeros | 320 | falling to -32768 |
+| -6 dBFS tone at 10 kHz from `model/sdm.sv` | 2061 | must reach 40% of full scale of either sign |
+| the same tone after a reset in the middle of a block | 2048 | restart as after the first reset |
+
+The bench prints `failures`, the mismatches judged by the decimator row, and
+`unknown_outputs`, the clock edges after the first reset at which dout or dvalid
+holds an X or Z, judged by the reset row. `python/ocadel/logic.py` compiles and
+runs it, and fails when Icarus is missing, the compile or the run fails, or a
+figure is missing, repeated or unreadable. You can run it with `make decimator`,
+which also fails on any mismatch, or with
+`signoff sim signoff/ocadel.toml decimator --corner tt`. The planted logic fault
+`tests/faults/sinc3_saturation_dropped.patch` drops the output saturation, so all
+ones wrap to -32768 and the decimator row fails.
 
 ### Simulation cost
 
