@@ -57,7 +57,7 @@ and the same run on commit 0d3a74b, which changed only documents and a comment o
 | restart (project row) | at most 2 us | 0.118 us | slow | met |
 | trim (project row) | at most 4.8% | 4.70% | slow, 85 C, 10 kHz mode | met |
 | sndr_10k, sndr_40k, agreement | | | | model not built yet |
-| decimator, reset | at most 0 mismatches, 0 unknown outputs | | | not in this run, bench added since (Verification, Decimator) |
+| decimator, reset | at most 0 mismatches, 0 unknown outputs | 0, 0 | tt, RTL around the ideal model | met in `signoff sim` on 089cb7f, not in this run |
 | route, setup_slack, hold_slack | | | | flow not built yet |
 
 The impulse errors of the other runs are 6.53% (tt, 10 kHz), 3.36% (slow,
