@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 SIGNOFF ?= signoff
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all setup build gmid layout extracted signoff check pytest pulses crossings mismatch crossings-doc clean
+.PHONY: all setup build gmid layout extracted signoff check pytest pulses crossings mismatch crossings-doc flow clean
 
 all: build signoff
 
@@ -61,6 +61,10 @@ mismatch: build extracted
 
 crossings-doc:
 	$(PYTHON) scripts/crossings.py doc
+
+# the decimator through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build
