@@ -14,6 +14,8 @@ module sinc3 #(
     localparam int PHASE_BITS = $clog2(RATIO);
     localparam logic signed [WIDTH-1:0] OUT_MAX = 32767;
     localparam logic signed [WIDTH-1:0] OUT_MIN = -32768;
+    localparam logic signed [WIDTH-1:0] PLUS_ONE = 1;
+    localparam logic signed [WIDTH-1:0] MINUS_ONE = -1;
 
     logic signed [WIDTH-1:0] integ1, integ2, integ3;
     logic signed [WIDTH-1:0] integ1_next, integ2_next, integ3_next;
@@ -24,7 +26,7 @@ module sinc3 #(
 
     // map the bit to +1 or -1 and integrate, wrapping modulo 2**WIDTH
     always_comb begin
-        integ1_next = integ1 + (bs ? WIDTH'(1) : -WIDTH'(1));
+        integ1_next = integ1 + (bs ? PLUS_ONE : MINUS_ONE);
         integ2_next = integ2 + integ1_next;
         integ3_next = integ3 + integ2_next;
     end

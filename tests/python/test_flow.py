@@ -139,8 +139,8 @@ def test_slang_keeps_every_input(tmp_path):
     assert flow.idle_inputs(netlist) == []
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="Yosys's own reader turns -WIDTH'(1) in rtl/sinc3.sv into +1 and drops bs (signoff/pending, yosys_reader)")
+# Yosys 0.69's own reader once turned -WIDTH'(1) into +1 and dropped bs; the RTL now
+# names its +1 and -1 as typed constants
 def test_yosys_reader_keeps_every_input(tmp_path):
     netlist = synthesize(tmp_path, f"read_verilog -sv {ROOT / 'rtl/sinc3.sv'}")
     assert flow.idle_inputs(netlist) == []
