@@ -426,7 +426,7 @@ LATCH_HIGH = ("outp", "xlat.s", "xlat.qi")
 LATCH_LOW = ("outn", "xlat.r", "xlat.qb")
 
 
-def drive_copies(sim, bits, other, period, params, at_common_mode=False):
+def drive_copies(sim, bits, other, period, params, at_common_mode=False, x1_shift=0.0):
     """Write the D patterns of the two copies and their starting state.
 
     The flip-flops start at B = 0 with their slave latches set to match, or
@@ -464,6 +464,12 @@ def drive_copies(sim, bits, other, period, params, at_common_mode=False):
             # the drift measure allows a start offset, so VCM serves when the point is not found
             log(f"no operating point for the start ({error}); starting both copies at VCM")
             values = np.full(len(names), 0.6)
+    if x1_shift:
+        # x1 in units is (x1n - x1p) / STATE1_V, as the second integrator takes it
+        for copy in "ab":
+            values[names.index(f"x1p_{copy}")] -= x1_shift * STATE1_V / 2
+            values[names.index(f"x1n_{copy}")] += x1_shift * STATE1_V / 2
+        log(f"x1 of both copies starts {x1_shift:+.4f} units from its point")
     states = " ".join(f"v({name})={value:.6f}" for name, value in zip(names, values))
     start.write_text("\n".join(["* integrators and flip-flops at their start"] + flops + [f".ic {states}"]) + "\n")
     return "loop_filter_drive.spice"
@@ -480,18 +486,18 @@ def impulse_patterns():
     return bits, swapped, ideal_inputs
 
 
-def transistor_impulse(sim, mode, code, from_rest=False):
+def transistor_impulse(sim, mode, code, from_rest=False, x1_shift=0.0):
     """Run the two copies of the loop filter and return samples 1..8 of the impulse response.
 
-    The copies start from their own operating point and the baseline's drift
-    is checked, or with from_rest, they start at VCM as the model does and
-    the drift is not checked.
+    The copies start from their own operating point, with x1 shifted by
+    x1_shift units, and the baseline's drift is checked, or with from_rest,
+    they start at VCM as the model does and the drift is not checked.
     """
     period = MODES[mode].period_s
     bits, swapped, ideal_inputs = impulse_patterns()
     params = {"mode": mode, "trim_code": code, "clocks": IMPULSE_CLOCKS}
     clock_drive(sim, period, IMPULSE_CLOCKS, start_high=True)
-    drive = drive_copies(sim, bits, swapped, period, params, at_common_mode=from_rest)
+    drive = drive_copies(sim, bits, swapped, period, params, at_common_mode=from_rest, x1_shift=x1_shift)
     sim.run("loop_filter", f"impulse_mode{mode}", params, extra=drive)
     time, waves = sim.table("impulse.dat")
     instants = np.arange(IMPULSE_CLOCKS) * period
@@ -504,9 +510,24 @@ def transistor_impulse(sim, mode, code, from_rest=False):
 
 
 def bench_impulse(sim):
+    """The doublet response of the loop filter at the searched code.
+
+    The slow DAC's current reaches the first summing node later than an ideal
+    edge (0.06 T at slow in the 10 kHz mode, through the distributed 128 kOhm
+    leg), so the first half period's charge leaves x1 that much above the
+    ideal loop's x1 for the whole run, and x2 ramps with it. Both copies
+    therefore start with x1 lowered by that delay, measured on the slow path's
+    edge in the search's own segment.
+    """
     mode = int(sim.parameter("mode"))
-    code = trim_search(sim, mode).code
-    samples = transistor_impulse(sim, mode, code)
+    plan, period = TRIM_PLANS[mode], MODES[mode].period_s
+    search = trim_search(sim, mode, capture=True)
+    code = search.code
+    time, waves = search.capture
+    fit = parameters.segment_fit(time, waves, search.starts[code], period, plan.step_at, plan.after[1])
+    delay = parameters.charge_delay(fit.edges["slow"])
+    log(f"slow path's charge delay {delay:.4f} T")
+    samples = transistor_impulse(sim, mode, code, x1_shift=-delay)
     print(f"trim_code = {code}")
     print(f"error_pct = {measure.impulse_error_pct(samples):.3f}")
 

@@ -83,6 +83,14 @@ def segment_fit(time, waves, edge_s, period, step_at, end):
     return SegmentFit(edges, tau1, tau2, (float(rc1), float(rc2)))
 
 
+def charge_delay(edge, step=EDGE_STEP):
+    """Return how late an edge delivers its charge against an ideal step, in periods."""
+    edge = measure._finite("edge", edge, 2)
+    if abs(edge[-1] - 1.0) > 0.02:
+        raise measure.MeasurementError(f"the edge ends at {edge[-1]:.3f}, not settled at 1")
+    return float(np.trapezoid(1.0 - edge, dx=step))
+
+
 def bit_pulses(edges, tau1, tau2, delay=0.5, step=EDGE_STEP):
     """Return the calculator's pulses of one bit decided at time 0, through the integrators' lags.
 

@@ -114,3 +114,22 @@ def test_integrator_gains():
     gain1, gain2 = parameters.integrator_gains(1000.0, 2000.0, 1.0, 2.0)
     assert gain1 == pytest.approx(1000 * 0.4 / 0.15 * 0.5)
     assert gain2 == pytest.approx(2000 * 2.0 * (4 / 3) / (1 + 4 / 3))
+
+
+def test_charge_delay_of_a_ramp_edge_is_half_its_rise():
+    print("an edge that ramps over 0.1 T delivers its charge 0.05 T late")
+    grid = np.arange(0.0, 1.0 + 1e-9, parameters.EDGE_STEP)
+    edge = np.clip(grid / 0.1, 0.0, 1.0)
+    assert parameters.charge_delay(edge) == pytest.approx(0.05, abs=1e-6)
+    slower = np.clip(grid / 0.2, 0.0, 1.0)
+    assert parameters.charge_delay(slower) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_charge_delay_of_an_unsettled_or_garbled_edge_fails():
+    grid = np.arange(0.0, 1.0 + 1e-9, parameters.EDGE_STEP)
+    with pytest.raises(measure.MeasurementError):
+        parameters.charge_delay(np.clip(grid / 2.0, 0.0, 1.0))
+    edge = np.clip(grid / 0.1, 0.0, 1.0)
+    edge[5] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        parameters.charge_delay(edge)
