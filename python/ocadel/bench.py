@@ -569,8 +569,8 @@ def block_parameters(sim, mode, with_noise):
     time, waves = search.capture
     fit = parameters.segment_fit(time, waves, search.starts[code], period, plan.step_at, plan.after[1])
     a1, a2, a3 = parameters.loop_coefficients(fit.edges, fit.tau1, fit.tau2)
-    log(f"mode {mode}, code {code}: RC over nominal {r1:.4f} and {r2:.4f} ({fit.rc[0]:.4f} and {fit.rc[1]:.4f} "
-        f"in the lag fits), lags {fit.tau1:.3f} and {fit.tau2:.3f} T, calculator a = {a1:.3f} {a2:.3f} {a3:.3f}")
+    log(f"mode {mode}, code {code}: RC over nominal {r1:.4f} and {r2:.4f}, lags {fit.tau1:.3f} and "
+        f"{fit.tau2:.3f} T, calculator a = {a1:.3f} {a2:.3f} {a3:.3f}")
 
     band = MODES[mode].bandwidth_hz
     output = sim.run("noise", f"noise_mode{mode}", {"mode": mode, "trim_code": code, "band": band})

@@ -477,20 +477,33 @@ measured cost (trim 6.2, stability 5.6, psrr 4, quantizer 3.5, noise 1.0), about
 minutes before `restart`, which was not run here. The longest run is the 40 kHz sine
 run, about 9.3 minutes.
 
-### Open: the 10 kHz mode's baseline ramp
+### The 10 kHz mode's baseline ramp
 
 In the `impulse` bench at slow (ss, 1.08 V, 0 C, wcs passives) the 10 kHz mode's
-baseline moves away from the ideal loop's by about 0.06 units a clock, so the run
-stops on the drift check (0.58 units after 11 clocks, CI run of 8b0f1b1). At the
-slow_hot crossing it reads 0.65 (`make crossings`). The ramp is linear, which
-needs a constant offset at the first integrator's output or a constant current
-into the second, and the zero-input bit pattern (1010...) has no DC content. It
-is there with the copies started from their operating point and from VCM. The
-10 kHz mode's doublet samples also rise about 0.94 a clock at every corner
-(samples 1 to 8 read 1.91 to 8.41 at tt, against 2 to 9), where the 40 kHz mode's
-rise 0.98. The two may share a cause in the 10 kHz paths (the long Rfast and Rdac1
-legs, or the idle 40 kHz legs), but none of these was isolated in a bench of its
-own. The row stays in `signoff/pending`.
+baseline moved away from the ideal loop's by about 0.06 units a clock, so the run
+stopped on the drift check (0.58 units after 11 clocks, CI run of 8b0f1b1, and 0.65
+at the slow_hot crossing). The real-number model found the cause. Run on the
+parameters that the `model` bench measured at slow, it drifted 0.52 units with the
+measured edges and 0.04 with an ideal step on the slow path alone (other ideal
+parameters left it at 0.50 to 0.56). The slow DAC's current reaches the first
+summing node through the distributed 128 kOhm leg of the 10 kHz mode, so it
+delivers its charge 0.054 to 0.059 T later than an ideal edge (the area above the
+measured edge, from the trim search's segment). The first half period's charge then
+leaves x1 that much above the ideal loop's x1 for the whole run, and x2 ramps with
+it. The open loop has nothing that pulls x1 back, where the closed loop does.
+
+The bench now measures that delay on the slow path's edge in its own search segment
+and starts both copies with x1 lowered by it (`parameters.charge_delay`). The
+doublet samples do not change, because they are a difference of the two copies. At
+slow in the 10 kHz mode the run then passes at 1.11% (`signoff sim ... impulse
+--corner slow --at mode=0`, same samples 1.90 to 9.07 as before).
+
+The 10 kHz mode's samples also rise about 0.94 a clock at tt (1.91 to 8.41 against
+2 to 9). The model gives 0.93 a clock there too (5.60% against the transistors'
+6.53%, agreement 1.26%) from the two integrators' RC at the searched code, 2.8 and 3.2%
+above nominal (code 4, `model` bench at tt). The trim search keeps the worse
+integrator within 4.8%, and both sit on the same side, so the loop's gain falls by
+the sum.
 
 ### Open: the restart deck's balance at ss_bcs_cold
 
