@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 SIGNOFF ?= signoff
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all setup build gmid layout extracted signoff check pytest decimator flow pulses crossings mismatch crossings-doc clean
+.PHONY: all setup build gmid layout extracted signoff check pytest decimator flow pulses crossings mismatch crossings-doc datasheet clean
 
 all: build signoff
 
@@ -69,6 +69,14 @@ crossings-doc:
 # the decimator through the kit's OpenROAD flow, timed at the slow and fast corners
 flow:
 	$(PYTHON) flow/run.py
+
+# the datasheet's plots and performance table from the last sign-off run, with the
+# commit that it ran on as RUN (make datasheet RUN=abc1234)
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plot_datasheet.py
+	$(PYTHON_EXE) scripts/plot_layout.py
+	$(PYTHON) scripts/datasheet_tables.py --label "the sign-off run of $(RUN)"
 
 clean:
 	rm -rf build

@@ -9,8 +9,8 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(OCADEL_ROOT)/rtl/sinc3.sv
 export SDC_FILE = $(OCADEL_FLOW)/sinc3.sdc
 
-# Elaborate with slang. Yosys's own reader turns -WIDTH'(1) into +1, which drops bs from
-# the integrator, and it declares dout signed, which OpenROAD's Verilog reader rejects.
+# Elaborate with slang. Yosys's own reader declares dout signed in the netlist, which
+# OpenROAD's Verilog reader rejects.
 export SYNTH_HDL_FRONTEND = slang
 
 # The CTS stage unsets SDC_FILE, and its POST_CTS_TCL reads the SDC again under this name.

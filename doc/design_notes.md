@@ -419,6 +419,18 @@ follows the trim code.
   pulses bench now fits a first-order lag to each integrator's own response and
   gives the calculator the DAC pulses delayed by it.
 
+## Decimator
+
+- **Yosys's own reader dropped the bitstream.** The first RTL added
+  `-WIDTH'(1)` for a 0 bit. Icarus and Verilator read it as -1, but Yosys 0.69's own
+  Verilog reader read +1, so the synthesized integrator counted up on every clock
+  and bs was left unconnected. The flow bench found it, because it stops on an
+  input that the routed netlist leaves unconnected. The RTL now names its +1 and -1
+  as typed constants, which every reader takes alike, and
+  `tests/python/test_flow.py` synthesizes the RTL with both readers and checks that
+  bs is used. The flow elaborates with slang, because Yosys's own reader also
+  declares dout signed in the netlist, which OpenROAD's Verilog reader rejects.
+
 ## Simulation cost
 
 The closed-loop benches spend their CPU in the transient's Newton iterations. In a
