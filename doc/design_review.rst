@@ -191,3 +191,33 @@ so and stands in ``signoff/pending``.
        segments of 1 mm or less, each drawn as one device.
      - CI run of 0d3a74b: 114 CPU minutes, 11.0 at most a run, 27 minutes on
        eight cores; README table.
+   * - 23
+     - The impulse bench stopped on its drift check at slow in the 10 kHz mode
+       (0.58 units against 0.5). The slow DAC's current reaches the summing node
+       through the distributed 128 kOhm leg 0.054 to 0.059 T later than an ideal
+       edge, which leaves x1 that much high for the whole open-loop run.
+     - high
+     - Both copies start with x1 lowered by the slow path's charge delay,
+       measured on its edge in the bench's own trim segment. The doublet samples
+       are a difference and do not move. The real-number model showed the
+       cause: with an ideal slow edge alone its drift fell from 0.52 to 0.04.
+     - ``impulse`` row at slow, 10 kHz mode: 1.11%
+       (``signoff sim ... impulse --corner slow``); ``make crossings``.
+   * - 24
+     - Yosys's own Verilog reader took ``-WIDTH'(1)`` in the decimator as +1, so
+       the synthesized integrator ignored the bitstream, which Icarus and
+       Verilator simulated correctly.
+     - high
+     - The RTL names its +1 and -1 as typed constants. The flow elaborates with
+       slang and stops on any input that the routed netlist leaves unconnected.
+     - ``tests/python/test_flow.py`` synthesizes the RTL with both readers;
+       ``flow`` bench.
+   * - 25
+     - A circuit slip in Rfast or Cff would not move the model, whose a2 and a3
+       come from the calculator on the measured pulse shapes.
+     - medium
+     - The ``agreement`` row compares the model with the transistors at every
+       corner, and a planted fault (the 40 kHz P leg of Rfast drawn at half
+       length) must fail it.
+     - ``tests/faults/rfast_leg_half_length.patch``: 9.6% at tt in the 40 kHz
+       mode against 5 (``signoff sim`` on a patched copy).

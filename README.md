@@ -84,7 +84,9 @@ At the locked corners the codes are 4 (tt, 27 C), 2 (slow, 0 C) and 5 (fast,
 ## Getting started
 
 You need the machine's `signoff` command, ngspice 45, Icarus Verilog 12 or later,
-Python 3 with pip, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+Yosys with slang, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with
+pip, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run`
+installs Icarus from Debian when it is missing; the others must be on the machine.
 Two commands do all the set-up on a fresh machine:
 
 ```
@@ -128,6 +130,8 @@ make crossings mismatch   # the corners beyond the locked three, and mismatch (d
 | `circuits/decoder.spice` | static thermometer decoder of the trim code |
 | `circuits/core.spice` | clock buffer, StrongARM, SR latch, retiming flip-flop, fast DAC, bitstream buffer; drawn by `layout/core.py` |
 | `circuits/sdm.spice` | the modulator |
+| `rtl/sinc3.sv` | sinc3 decimator by 32, 16-bit output with saturation and a valid strobe |
+| `model/sdm.sv` | real-number model of the loop |
 
 ## Verification
 
@@ -143,12 +147,28 @@ is measured. Every bench that holds the core simulates its extracted layout
 ### Real-number model
 
 `model/sdm.sv` is a real-number model of the loop for Icarus Verilog 13
-(`iverilog -g2012`). The rows sndr_10k, sndr_40k and agreement are to be measured
-on it with block parameters taken from the transistors at each corner, and the
-sign-off does not run it yet (`signoff/pending`). Time is counted in
-clock periods, the DAC level of one is full scale, and the states are in units.
-Each half period is cut into 16 steps that start at its clock edge, and the lags
-use exact exponential updates, so the ideal loop's impulse samples are n + 1 to
+(`iverilog -g2012`). Two command benches run it with parameters that they take
+from the blocks at the corner being simulated, through the same kit models:
+
+| Parameter | Block simulation |
+|---|---|
+| r1, r2 | the trim search at the corner: both integrators' effective RC at the chosen code |
+| edges of the slow, fast resistive and fast capacitive paths | the search's segment at that code, from the flip-flop's falling edge, on the extracted core |
+| tau1, tau2 | first-order lags fitted to both integrators' response in that segment |
+| a1, a2, a3 | the loop coefficient calculator on those edges and lags (`python/ocadel/parameters.py`) |
+| gain1, gain2 | the OTAs' open-loop gain at 1 Hz in `benches/noise.sp` at that code |
+| noise | the `.noise` estimate of `benches/noise.sp` in the mode's band, injected as white noise of the same in-band power |
+
+The `model` bench runs a -6 dBFS tone in each mode for 2^15 clocks after 512 of
+settling, coherent in bin 41 of the 128 in the band, and prints the SNDR
+(`python/ocadel/spectrum.py`: Hann window, the tone bin and two either side as
+signal, bins 3 to 128 as noise and distortion). The `agreement` bench drives the
+model and the transistors (two copies of the loop filter, started at VCM) with the
+same doublet pattern, and prints the largest difference of impulse samples 1 to 8
+as % of the transistors' largest sample. Time in the model is counted in clock
+periods, the DAC level of one is full scale, and the states are in units. Each
+half period is cut into 16 steps that start at its clock edge, and the lags use
+exact exponential updates, so the ideal loop's impulse samples are n + 1 to
 within rounding.
 
 | Quantity | Equation |
@@ -232,6 +252,18 @@ which also fails on any mismatch, or with
 `tests/faults/sinc3_saturation_dropped.patch` drops the output saturation, so all
 ones wrap to -32768 and the decimator row fails.
 
+### Decimator flow
+
+`flow/run.py` takes `rtl/sinc3.sv` through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts in `$FLOW_HOME`, platform ihp-sg13g2) into `build/flow/`,
+with the slang front end, the slow and fast Liberty as the flow's two corners, and
+the 10.24 MHz clock of `flow/sinc3.sdc` with a 5% derate each way. It then times the
+routed design with its extracted parasitics one corner at a time, and prints
+`route_violations` (the detailed router's last count), `setup_slack_ns` at the slow
+corner and `hold_slack_ns` at the fast corner. A failed step, a missing report or
+an input that the routed netlist leaves unconnected fails the bench. You can run it
+with `make flow`.
+
 ### Simulation cost
 
 The table is written by `scripts/cpu_table.py` from the run of 0d3a74b, in which
@@ -260,7 +292,10 @@ minutes on eight cores. The core's own sign-off (`signoff/core.toml`) adds about
 
 ## Documents
 
+- `doc/datasheet.md`: the user guide, with the performance table, trim codes and plots
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them
 - `doc/design_notes.md`: design failures met, with cause and fix
 - `doc/crossings.md`: the crossing corners and the mismatch runs, written by `scripts/crossings.py`
 - `doc/core_layout.png`: the drawn core, drawn by `scripts/plot_layout.py`
+- `doc/model_spectrum.png`, `doc/impulse_agreement.png`: the datasheet's plots, drawn by
+  `scripts/plot_datasheet.py` from a sign-off run (`make datasheet`)
