@@ -3,12 +3,15 @@ integrator restart from a rail
 .include circuits/int2.spice
 .param start=0.6 mode=1
 .csparam supply={vdd}
+.csparam level1={balance1}
+.csparam level2={balance2}
 
-* Drive each input at the level that balances its DAC: full scale times the ratio of
-* the input leg to the DAC leg, from the 40 kHz leg lengths of Rin (int1.spice) over
-* Rdac1 (dac_slow.spice) and of Rint2 (int2.spice) over Rfast (dac_fast.spice). A
-* small imbalance alone integrates into a differential error while a railed ota
-* leaves its summing node to the resistors, so these follow the circuit files.
+* Drive each input at the level that balances its DAC. A small imbalance alone
+* integrates into a differential error while a railed ota leaves its summing node to
+* the resistors. The first estimate is full scale times the ratio of the input leg to
+* the DAC leg, from the 40 kHz leg lengths of Rin (int1.spice) over Rdac1
+* (dac_slow.spice) and of Rint2 (int2.spice) over Rfast (dac_fast.spice), and the
+* control section below measures the level at the corner.
 .param balance1={0.2 * 2252.4 / 2231.2}
 .param balance2={0.2 * 3358.8 / 3766.8}
 
@@ -81,6 +84,46 @@ CBS bs 0 100f
 set num_threads=1
 save x1p x1n x2p x2n
 let limit = 10m
+
+* Measure the balance at this corner. The levels from resistor lengths leave up to
+* 0.15% of imbalance at the crossings, enough for the rest run to drift 44 mV. Two
+* short runs from common mode, the second with both inputs 1 mV higher, give each
+* output's drift and its slope against the input, and each input then moves to the
+* level that nulls its drift.
+let nudge = 1m
+foreach pass 0 1
+  if $pass = 1
+    let moved1 = level1 + nudge
+    let moved2 = level2 + nudge
+    alterparam balance1 = $&moved1
+    alterparam balance2 = $&moved2
+  end
+  alterparam start = 0.6
+  reset
+  tran 5n 600n 0 5n
+  linearize x1p x1n x2p x2n
+  let out1 = v(x1p) - v(x1n)
+  let out2 = v(x2p) - v(x2n)
+  if $pass = 0
+    set first = $curplot
+  else
+    set second = $curplot
+  end
+end
+let drift1 = ({$first}.out1[120] - {$first}.out1[60]) / 300n
+let drift2 = ({$first}.out2[120] - {$first}.out2[60]) / 300n
+let gain1 = (({$second}.out1[120] - {$second}.out1[60]) / 300n - drift1) / nudge
+let gain2 = (({$second}.out2[120] - {$second}.out2[60]) / 300n - drift2) / nudge
+let rate1 = drift1 * 1e-3
+let rate2 = drift2 * 1e-3
+echo "restart: drifts at rest $&rate1 and $&rate2 mV/us"
+let level1 = level1 - drift1 / gain1
+let level2 = level2 - drift2 / gain2
+let shown1 = level1 * 1e3
+let shown2 = level2 * 1e3
+echo "restart: balance levels $&shown1 and $&shown2 mV"
+alterparam balance1 = $&level1
+alterparam balance2 = $&level2
 
 * rest from common mode, then the low and the high rail
 foreach level 0 1 2
