@@ -517,14 +517,18 @@ above nominal (code 4, `model` bench at tt). The trim search keeps the worse
 integrator within 4.8%, and both sit on the same side, so the loop's gain falls by
 the sum.
 
-### Open: the restart deck's balance at ss_bcs_cold
+### The restart deck's balance at ss_bcs_cold
 
-The `restart` deck drives each integrator at the input level that balances its
-static DAC, computed from the resistor lengths (`tests/python/test_restart_balance.py`
-keeps the levels in step with the circuit files). At the ss_bcs_cold crossing (ss,
-bcs passives, 1.08 V, 0 C) that level leaves about 0.15% of imbalance at the second
-integrator, whose rest run then drifts 44 mV in its 2.5 us, and the railed starts
-end 12 mV from it against the 10 mV of the row (`make crossings`). A 3% imbalance
-on the same deck rails the rest run, so the deck needs a balance measured at each
-corner, for example by nulling the rest run's drift before the railed runs. It is
-listed in `signoff/pending`.
+The `restart` deck drove each integrator at the input level that balances its
+static DAC, computed from the resistor lengths. At the ss_bcs_cold crossing (ss,
+bcs passives, 1.08 V, 0 C) that level left about 0.15% of imbalance at the second
+integrator, whose rest run then drifted 44 mV in its 2.5 us, and the railed starts
+ended 12 mV from it against the 10 mV of the row (`make crossings`). The deck now
+measures the level at the corner before the three runs. Two 600 ns runs from
+common mode, the second with both inputs 1 mV higher, give each output's drift and
+its slope against the input, and each input moves to the level that nulls the
+drift. At ss_bcs_cold the rest runs drifted 13.2 and 11.8 mV/us before, the levels
+moved by 2.3 and 1.9 mV, and the row is met with 0.10 us
+(`scripts/crossings.py run --bench restart --corner ss_bcs_cold`). At tt the levels
+moved by 0.6 and 0.5 mV and the figure stayed at 0.10 and 0.11 us.
+
