@@ -16,7 +16,8 @@ export SYNTH_HDL_FRONTEND = slang
 # The CTS stage unsets SDC_FILE, and its POST_CTS_TCL reads the SDC again under this name.
 export SINC3_SDC = $(OCADEL_FLOW)/sinc3.sdc
 
-export NUM_CORES = 2
+# The flow runs near the end of the sign-off, when most of its other runs are done.
+export NUM_CORES = 4
 
 # Corners repaired by the flow
 export CORNERS = slow fast
