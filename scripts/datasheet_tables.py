@@ -22,6 +22,11 @@ SOURCE = {
     "quantizer": "extracted core", "decoder": "schematic",
 }
 TRANSISTORS = "schematic blocks, extracted core"
+# rows whose bench simulates no corner of the table
+WHERE = {
+    "decimator": "RTL", "reset": "RTL", "route": "routed layout",
+    "setup_slack": "slow Liberty, 1.08 V, 125 C", "hold_slack": "fast Liberty, 1.32 V, -40 C",
+}
 
 
 def read_rows(limits):
@@ -52,7 +57,7 @@ def number(value):
 
 
 def table(rows, values):
-    lines = ["| Row | Limit | Typical (tt) | Worst | Where | Simulated on |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt corner | Worst | Where | Simulated on |", "|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
         unit = row.get("unit", "")
@@ -69,7 +74,9 @@ def table(rows, values):
         worst = pick(found, key=lambda item: item[1])
         typical = [value for where, value in found if re.match(r"tt\b", where)]
         typical_text = f"{number(pick(typical))} {unit}" if typical else "not run at tt"
-        lines.append(f"| {name} | {limit} | {typical_text} | {number(worst[1])} {unit} | {worst[0]} | "
+        if name in WHERE:
+            typical_text = "no corner"
+        lines.append(f"| {name} | {limit} | {typical_text} | {number(worst[1])} {unit} | {WHERE.get(name, worst[0])} | "
                      f"{SOURCE.get(name, TRANSISTORS)} |")
     return "\n".join(lines)
 

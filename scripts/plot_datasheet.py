@@ -59,23 +59,33 @@ def plot_spectrum(plt, run, corner, out):
 
 
 def plot_impulse(plt, run, out):
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     markers = {"tt": "o", "slow": "v", "fast": "^"}
-    for axis, mode in zip(axes, (1, 0)):
+    for column, mode in enumerate((1, 0)):
+        upper, lower = axes[0][column], axes[1][column]
         for corner in CORNERS:
-            table = np.genfromtxt(agreement_file(run, corner, mode), delimiter=",", names=True, comments="#")
-            axis.plot(table["sample"], table["transistors"], markers[corner], color="black", fillstyle="none",
-                      label=f"transistors, {corner}")
-            axis.plot(table["sample"], table["model"], markers[corner], color="tab:red", markersize=3,
-                      label=f"model, {corner}")
-        axis.plot(table["sample"], table["ideal"], color="grey", linewidth=0.8, label="ideal, n + 1")
-        axis.set_title(NAMES[mode], fontsize=9)
-        axis.set_xlabel("sample n", fontsize=8)
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=7)
-    axes[0].set_ylabel("loop impulse response (units)", fontsize=8)
-    axes[1].legend(fontsize=6, loc="upper left")
-    figure.suptitle("Loop impulse samples: model against transistors with the extracted core", fontsize=9)
+            table = np.genfromtxt(agreement_file(run, corner, mode), delimiter=",", names=True, skip_header=1)
+            upper.plot(table["sample"], table["transistors"], markers[corner], color="black", fillstyle="none",
+                       label=f"transistors, {corner}")
+            upper.plot(table["sample"], table["model"], markers[corner], color="tab:red", markersize=3,
+                       label=f"model, {corner}")
+            largest = np.max(np.abs(table["transistors"]))
+            lower.plot(table["sample"], 100 * (table["model"] - table["transistors"]) / largest,
+                       markers[corner] + "-", color="tab:red", markersize=4, linewidth=0.6, label=corner)
+        upper.plot(table["sample"], table["ideal"], color="grey", linewidth=0.8, label="ideal, n + 1")
+        upper.set_title(NAMES[mode], fontsize=9)
+        lower.axhspan(-5, 5, color="0.92")
+        lower.set_ylim(-6, 6)
+        lower.set_xlabel("sample n", fontsize=8)
+        for axis in (upper, lower):
+            axis.grid(True, linewidth=0.3)
+            axis.tick_params(labelsize=7)
+    axes[0][0].set_ylabel("impulse response (units)", fontsize=8)
+    axes[1][0].set_ylabel("model - transistors\n(% of largest)", fontsize=8)
+    axes[0][1].legend(fontsize=6, loc="upper left")
+    axes[1][1].legend(fontsize=6, loc="lower left", ncol=3)
+    figure.suptitle("Loop impulse samples: model against transistors with the extracted core "
+                    "(shaded: the 5% limit)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     print(f"plot_datasheet: wrote {out}")

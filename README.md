@@ -32,40 +32,49 @@ gives the code for each corner.
 
 ## Results
 
-Every figure below comes from one sign-off run, `.ci/run` on a clean clone of
-commit 8b0f1b1 (2026-12-21), at the three locked corners (tt: 1.2 V, 27 C; slow:
-ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The blocks
-are simulated from their SPICE netlists and the core (quantizer, retiming
-flip-flop and fast DAC) from its extracted layout. That run ended SIGNOFF OPEN,
-and the same run on commit 0d3a74b, which changed only documents and a comment of
-`scripts/cpu_table.py`, gave the same figures.
+Every figure below comes from one sign-off run, RESULTS_RUN, at the three locked
+corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V,
+85 C, bcs passives). The blocks are simulated from their SPICE netlists and the
+core (quantizer, retiming flip-flop and fast DAC) from its extracted layout. The
+model rows simulate the real-number model with the parameters that the same run
+measured on those blocks at each corner. The run ended SIGNOFF PASS for both
+configurations. `doc/datasheet.md` gives the same run's table with its typical
+column.
 
-| Row | Limit | Measured, worst | Where | Status |
-|---|---|---|---|---|
-| impulse, samples 1 to 8 | at most 10% | 7.02% | fast, 10 kHz mode | missed at slow, 10 kHz (drift check) |
-| dc_mean | at most 0.02 FS | 0.0156 FS | slow, -0.5 FS | met |
-| dc_swing | at most 0.3 V | 0.256 V | fast, -0.5 FS | met, 15% margin |
-| convert, clocks from supply ramp | at most 64 | 50 | slow, -0.5 FS | met |
-| convert_tt, -6 dBFS tone | at most 0.02 FS | 0.0052 FS | tt, 40 kHz mode | met |
-| psrr, worst of 20 samples | at least 50 dB | 54.6 dB | slow | met |
-| noise, 1 Hz to 40 kHz | at most 15 uVrms | 14.3 uVrms | slow, 85 C | met |
-| quantizer, 1 mV | at most 5 ns | 4.27 ns | slow, 0 C | met |
-| power, 40 kHz mode | at most 500 uW | 437 uW | tt | met |
-| ota_pm | at least 60 deg | 66.5 deg | fast, 0 C | met |
-| cmfb_pm | at least 45 deg | 64.0 deg | fast, 0 C | met |
-| startup | at most 10 us | 0 us | every corner, both ramps | met |
-| restart (project row) | at most 2 us | 0.118 us | slow | met |
-| trim (project row) | at most 4.8% | 4.70% | slow, 85 C, 10 kHz mode | met |
-| sndr_10k, sndr_40k, agreement | | | | model not built yet |
-| decimator, reset | at most 0 mismatches, 0 unknown outputs | 0, 0 | tt, RTL around the ideal model | met in `signoff sim` on 089cb7f, not in this run |
-| route, setup_slack, hold_slack | | | | flow not built yet |
+| Row | Limit | Measured, worst | Where | Simulated on | Status |
+|---|---|---|---|---|---|
+| impulse, samples 1 to 8 | at most 10% | 7.03% | fast, 10 kHz mode | transistors | met |
+| dc_mean | at most 0.02 FS | 0.0156 FS | slow, -0.5 FS | transistors | met |
+| dc_swing | at most 0.3 V | 0.256 V | fast, -0.5 FS | transistors | met, 15% margin |
+| convert, clocks from supply ramp | at most 64 | 50 | slow, -0.5 FS | transistors | met |
+| convert_tt, -6 dBFS tone | at most 0.02 FS | 0.0052 FS | tt, 40 kHz mode | transistors | met |
+| psrr, worst of 20 samples | at least 50 dB | 54.6 dB | slow | schematic | met |
+| noise, 1 Hz to 40 kHz | at most 15 uVrms | 14.3 uVrms | slow, 85 C | schematic, .noise | met |
+| quantizer, 1 mV | at most 5 ns | 4.27 ns | slow, 0 C | extracted core | met |
+| power, 40 kHz mode | at most 500 uW | 437 uW | tt | transistors | met |
+| ota_pm | at least 60 deg | 66.5 deg | fast, 0 C | schematic, extracted core | met |
+| cmfb_pm | at least 45 deg | 64.0 deg | fast, 0 C | schematic, extracted core | met |
+| startup | at most 10 us | 0 us | every corner, both ramps | schematic | met |
+| sndr_10k, -6 dBFS tone | at least 72 dB | 79.6 dB | fast | model | met, and the 76 dB stretch row |
+| sndr_40k, -6 dBFS tone | at least 72 dB | 80.4 dB | fast | model | met |
+| agreement, model against transistors | at most 5% | 2.04% | fast, 40 kHz mode | model, transistors | met |
+| decimator | 0 mismatches | 0 | | RTL, Icarus | met |
+| reset | 0 unknown outputs | 0 | | RTL, Icarus | met |
+| route | 0 violations | 0 | | routed layout | met |
+| setup_slack, 5% derate | at least 0 ns | 7.02 ns | slow Liberty | routed layout | met |
+| hold_slack, 5% derate | at least 0 ns | 0.158 ns | fast Liberty | routed layout | met |
+| restart (project row) | at most 2 us | 0.12 us | slow | transistors | met |
+| trim (project row) | at most 4.8% | 4.70% | slow, 85 C, 10 kHz mode | transistors | met |
+| decoder (project row) | 0 lines | 0 | every corner | schematic | met |
 
-The impulse errors of the other runs are 6.53% (tt, 10 kHz), 3.36% (slow,
-40 kHz), 2.13% (tt, 40 kHz) and 1.82% (fast, 40 kHz). At slow in the 10 kHz mode
-the baseline of the two copies drifts 0.58 units from the ideal loop, against 0.5,
-so that run gives no figure. The open rows and their reasons are in
-`signoff/pending`. The corners beyond the locked three and the mismatch runs are
-in `doc/crossings.md`.
+Transistors means the schematic blocks with the extracted core. The impulse errors
+of the other runs are 6.53% (tt, 10 kHz), 3.32% (slow, 40 kHz), 2.14% (tt, 40 kHz),
+1.82% (fast, 40 kHz) and 1.11% (slow, 10 kHz). The model's SNDR is 80.4 to 81.5 dB
+in the 40 kHz mode and 79.6 to 80.8 dB in the 10 kHz mode over the three corners,
+and its impulse samples agree with the transistors' within 1.17 to 2.04%. The four
+planted faults (`tests/faults/`) were all caught. `signoff/pending` lists what is
+not met. The corners beyond the locked three and the mismatch runs are in
+`doc/crossings.md`.
 
 ### Trim codes
 
@@ -104,6 +113,8 @@ signoff sim signoff/ocadel.toml trim --corner tt
 make pulses   # feedback pulses of both modes and the calculator's element values
 make layout   # the drawn core, build/gds/core.gds
 make crossings mismatch   # the corners beyond the locked three, and mismatch (doc/crossings.md)
+make decimator flow       # the decimator's Icarus bench and its OpenROAD flow, outside the sign-off
+make datasheet RUN=abc1234   # the datasheet's plots and table from the last sign-off run
 ```
 
 ## Pins

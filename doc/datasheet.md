@@ -73,11 +73,23 @@ coefficient. The table gives the code that the trim search chose at each corner
 and temperature end, with the residual RC error of the worse integrator after
 trim.
 
-TRIM_TABLE
+| Corner | 40 kHz mode, 0 C | 40 kHz mode, 85 C | 10 kHz mode, 0 C | 10 kHz mode, 85 C |
+|---|---|---|---|---|
+| tt, 1.2 V | 5 (2.50%) | 2 (0.77%) | 5 (4.11%) | 2 (0.73%) |
+| slow: ss, 1.08 V, wcs | 2 (1.74%) | 0 (3.89%) | 2 (1.20%) | 0 (4.70%) |
+| fast: ff, 1.32 V, bcs | 7 (4.64%) | 5 (1.62%) | 7 (3.33%) | 5 (3.62%) |
+
+At the three corners of the performance table the codes are 4 at tt and 27 C
+(residual 1.70% in the 40 kHz mode, 3.23% in the 10 kHz mode), 2 at slow and 0 C,
+and 5 at fast and 85 C, the same in both modes. These come from the `trim` bench and
+the searches of the other trimmed benches in the CI run of 635b495. The search
+itself is a measurement on the two integrators, so a production test can run the
+same steps on silicon. The codes at the corners beyond these three are in
+`doc/crossings.md`.
 
 ## Performance
 
-Every figure below comes from one sign-off run on a clean clone, RUN_LABEL. The
+Every figure below comes from one sign-off run on a clean clone, the CI run of commit 635b495 (2026-12-21), which ended SIGNOFF PASS. The
 blocks are simulated from their SPICE netlists, and the core (comparator, latch,
 retiming flip-flop and fast DAC) from its extracted layout. The model's rows
 simulate the real-number model with the block parameters that the same run
@@ -86,13 +98,74 @@ wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and
 capacitors).
 
 <!-- performance table: begin -->
+<!-- written by scripts/datasheet_tables.py from the CI run of 635b495 -->
+| Row | Limit | tt corner | Worst | Where | Simulated on |
+|---|---|---|---|---|---|
+| impulse | at most 10 % | 6.528 % | 7.025 % | fast mode=0 | schematic blocks, extracted core |
+| dc_mean | at most 0.02 FS | 0.00781 FS | 0.01562 FS | slow vin=-0.5 | schematic blocks, extracted core |
+| dc_swing | at most 0.3 V | 0.2506 V | 0.2564 V | fast vin=-0.5 | schematic blocks, extracted core |
+| convert | at most 64 clocks | 48 clocks | 50 clocks | slow vin=-0.5 | schematic blocks, extracted core |
+| convert_tt | at most 0.02 FS | 0.00519 FS | 0.00519 FS | tt mode=1 | schematic blocks, extracted core |
+| psrr | at least 50 dB | 58.85 dB | 54.58 dB | slow sample 10 | schematic |
+| noise | at most 15 uVrms | 13.31 uVrms | 14.3 uVrms | slow temp=85 | schematic, .noise estimate |
+| quantizer | at most 5 ns | 2.171 ns | 4.266 ns | slow temp=0 | extracted core |
+| power | at most 500 uW | 437.1 uW | 437.1 uW | tt vin=-0.5 | schematic blocks, extracted core |
+| ota_pm | at least 60 deg | 69.46 deg | 66.52 deg | fast temp=0 | schematic, extracted core |
+| cmfb_pm | at least 45 deg | 70.97 deg | 64.03 deg | fast temp=0 | schematic, extracted core |
+| startup | at most 10 us | 0 us | 0 us | tt ramp_us=1 temp=0 | schematic |
+| sndr_10k | at least 72 dB | 80.37 dB | 79.6 dB | fast | model |
+| sndr_40k | at least 72 dB | 80.77 dB | 80.44 dB | fast | model |
+| sndr_10k_stretch | at least 76 dB (stretch) | 80.37 dB | 79.6 dB | fast | model |
+| agreement | at most 5 % | 1.258 % | 2.038 % | fast mode=1 | model and transistors, extracted core |
+| decimator | at most 0 mismatches | no corner | 0 mismatches | RTL | RTL, Icarus |
+| reset | at most 0 outputs | no corner | 0 outputs | RTL | RTL, Icarus |
+| route | at most 0 violations | no corner | 0 violations | routed layout | routed layout |
+| setup_slack | at least 0 ns | no corner | 7.019 ns | slow Liberty, 1.08 V, 125 C | routed layout |
+| hold_slack | at least 0 ns | no corner | 0.158 ns | fast Liberty, 1.32 V, -40 C | routed layout |
+| trim | at most 4.8 % | 4.105 % | 4.699 % | slow temp=85 | schematic blocks, extracted core |
+| restart | at most 2 us | 0.115 us | 0.12 us | slow temp=0 | schematic blocks, extracted core |
+| decoder | at most 0 lines | 0 lines | 0 lines | tt | schematic |
 <!-- performance table: end -->
 
-PERFORMANCE_NOTES
+The tt column is the worst of the tt runs of a row (both temperature ends, both
+modes or both DC inputs where the row has them), and psrr is the worst of 20
+mismatch samples at each corner. Noise is the input-referred `.noise` estimate
+integrated from 1 Hz to 40 kHz in the 40 kHz mode at code 4. ngspice has no periodic
+noise analysis, so the clocked parts' noise is not in it. The model's SNDR
+includes a white noise of the same in-band power as the `.noise` estimate at the
+searched code in each mode (10.8 to 12.4 uVrms), and no clock jitter or
+distortion of the integrators. The decimator's slack is that of the routed design
+with its extracted parasitics and a 5% derate, at the kit's slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) standard-cell Liberty, which are the kit's only
+temperatures.
+
+The four planted faults of the sign-off were all caught in the same run: a
+start-up device left on (startup row), one half of the comparator's input pair
+swapped in the layout (LVS of the core), the 40 kHz P leg of Rfast drawn at half
+length (agreement row, 9.6% at tt in the 40 kHz mode), and the decimator's
+saturation dropped (decimator row).
 
 ## Errors after RC trim
 
-ERRORS_AFTER_TRIM
+All errors are stated with the trim code that the search chose at the corner
+being simulated. After trim the worse integrator's RC is within 4.70% of nominal at
+every corner and temperature end (slow, 85 C, 10 kHz mode), against the 4.8% that
+eight geometric codes can hold.
+
+| Error after trim | tt | slow | fast |
+|---|---|---|---|
+| impulse samples 1 to 8 against the ideal loop, 40 kHz mode | 2.14% | 3.32% | 1.82% |
+| the same, 10 kHz mode | 6.53% | 1.11% | 7.03% |
+| bitstream mean minus the DC input, worse of -0.5 and +0.5 FS | 0.0078 FS | 0.0156 FS | 0.0078 FS |
+| model impulse against the transistors, worse mode | 1.26% | 1.21% | 2.04% |
+
+In the 10 kHz mode at tt and fast both integrators sit on the same side of nominal
+after trim (2.8 and 3.2% long at tt, code 4), so the loop gain falls by their sum
+and the impulse samples rise about 0.94 a clock instead of 1. The model predicts
+this from the two measured RC values (5.60% against the transistors' 6.53% at tt).
+The impulse error moves by about 1.8 times the RC residual, so a crossing with a
+residual near 4.8% can reach the 10% limit: at slow_hot in the 10 kHz mode it is
+9.98%.
 
 ## Beyond the locked corners
 
@@ -102,16 +175,24 @@ CROSSINGS
 
 ![Model output spectrum at tt](model_spectrum.png)
 
-SPECTRUM_NOTE
+The model's output spectrum at tt for a -6 dBFS tone in bin 41 of 2^15 clocks
+(12.8 kHz in the 40 kHz mode, 3.2 kHz in the 10 kHz mode), with the block
+parameters that the `model` bench measured in the CI run of 635b495. The dashed line
+is the band edge. In band the floor is the injected `.noise` estimate, and the
+second-order shaping rises above it from about the band edge.
 
 ![Loop impulse samples, model against transistors](impulse_agreement.png)
 
-IMPULSE_NOTE
+Impulse samples 1 to 8 of the loop at each corner, from the `agreement` bench of
+the same run: the transistors (both integrators, the slow DAC and the extracted
+core, two copies started at VCM) and the model driven by the same bits. The lower
+plots give the difference as % of the transistors' largest sample, against the 5%
+of the agreement row.
 
 ![The drawn core](core_layout.png)
 
 The drawn core holds the clock buffer, the StrongARM comparator with its
 common-centroid input pair, the SR latch, the retiming flip-flop, the fast DAC with
 its interleaved Rfast legs and Cff banks of equal units, and the bitstream buffer.
-It measures CORE_SIZE and passes DRC and LVS in its own sign-off
+It measures 951.6 by 170.6 um (0.162 mm2) and passes DRC and LVS in its own sign-off
 (`signoff/core.toml`).
