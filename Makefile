@@ -39,14 +39,10 @@ extracted: layout
 	$(PYTHON) -m ocadel.netlist build/extracted/core.spice build/extracted/core_merged.spice
 
 # the whole sign-off; its last line is the verdict
-# The core's sign-off runs beside the modulator's, which takes far longer, and its log
-# is printed once both have ended.
 signoff: build extracted
 	status=0; \
-	$(SIGNOFF) run signoff/core.toml > build/signoff-core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run signoff/core.toml || status=1; \
 	$(SIGNOFF) run signoff/ocadel.toml || status=1; \
-	wait $$core || status=1; \
-	cat build/signoff-core.log; \
 	exit $$status
 
 check: build pytest signoff

@@ -21,7 +21,7 @@ CLOCKS = {
     "model": "2 searches, 2 .noise, 2 x (512 + 2^15) in the model",
     "agreement": "search, .noise, 2 copies x 12, model",
     "decimator": "Icarus",
-    "flow": "OpenROAD on 2 threads, wall time",
+    "flow": "OpenROAD on 4 threads, wall time",
 }
 
 

@@ -32,7 +32,8 @@ gives the code for each corner.
 
 ## Results
 
-Every figure below comes from one sign-off run, RESULTS_RUN, at the three locked
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone of
+commit 7ba8b97 (2026-12-21), at the three locked
 corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V,
 85 C, bcs passives). The blocks are simulated from their SPICE netlists and the
 core (quantizer, retiming flip-flop and fast DAC) from its extracted layout. The
@@ -277,29 +278,41 @@ with `make flow`.
 
 ### Simulation cost
 
-The table is written by `scripts/cpu_table.py` from the run of 0d3a74b, in which
-nothing else ran on the machine. Each run is one single-threaded ngspice, eight at
-a time on eight cores, so its wall time stands for its CPU time.
+The table is written by `scripts/cpu_table.py` from the CI run of 7ba8b97. Each run
+is one single-threaded ngspice, eight at a time on eight cores, so its wall time
+stands for its CPU time; the flow's is wall time on its threads.
 
 | Bench | Runs | Clocks a run | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
-| dc | 6 | search + 320 | 50.1 | 10.5 |
-| decoder | 3 | 8 codes | 0.1 | 0.0 |
-| impulse | 6 | search, start point, 2 copies x 12 | 10.2 | 1.8 |
-| noise | 6 | .noise | 0.3 | 0.1 |
-| psrr | 60 | ac | 3.8 | 0.1 |
-| quantizer | 6 | 16 | 4.3 | 0.8 |
-| restart | 6 | 2.5 us | 12.0 | 3.7 |
-| sine | 2 | search + 384 | 21.4 | 11.0 |
-| stability | 6 | ac | 7.4 | 1.4 |
-| startup | 12 | ramp | 0.1 | 0.0 |
-| trim | 6 | 2 searches | 4.0 | 0.8 |
-| all | | | 113.6 | |
+| agreement | 6 | search, .noise, 2 copies x 12, model | 14.7 | 3.0 |
+| dc | 6 | search + 320 | 127.1 | 24.9 |
+| decimator | 1 | Icarus | 0.1 | 0.1 |
+| decoder | 3 | 8 codes | 0.2 | 0.1 |
+| flow | 1 | OpenROAD on 4 threads, wall time | 6.2 | 6.2 |
+| impulse | 6 | search, start point, 2 copies x 12 | 35.3 | 6.1 |
+| model | 3 | 2 searches, 2 .noise, 2 x (512 + 2^15) in the model | 5.8 | 2.2 |
+| noise | 6 | .noise | 0.7 | 0.2 |
+| psrr | 60 | ac | 6.8 | 0.3 |
+| quantizer | 6 | 16 | 10.3 | 1.9 |
+| restart | 6 | 2.5 us | 9.5 | 1.8 |
+| sine | 2 | search + 384 | 49.1 | 25.1 |
+| stability | 6 | ac | 14.1 | 2.7 |
+| startup | 12 | ramp | 0.2 | 0.0 |
+| trim | 6 | 2 searches | 8.8 | 1.9 |
+| all | | | 289.0 | |
 
-The whole sign-off takes 114 CPU minutes against the budget of 120, the longest
-run is the 40 kHz sine run at 11.0 minutes against 12, and `.ci/run` took 27
-minutes on eight cores. The core's own sign-off (`signoff/core.toml`) adds about
-2 minutes.
+That run took 289 CPU minutes in its benches, 527 s more in the three planted
+faults, and 51 minutes in all, against the budget of 120 CPU minutes and the aim of
+30 minutes, so it is listed in `signoff/pending`. Three things inflate it. The
+machine is slower than the one of the earlier table (CI run of 0d3a74b, 114 CPU
+minutes, 27 minutes in all), and its speed varied: a dc run took 8.4 minutes on
+average there, and the one at tt and +0.5 FS took 14.9 in this machine's CI run of
+635b495 (with crossing runs beside it) and 22.0 in this one. The core's sign-off
+ran beside the modulator's in 7ba8b97 and kept six more runs on the eight cores for
+its first 7 minutes; the Makefile runs it first again. And one dc run (slow,
++0.5 FS) stopped on 'timestep too small' after 8.8 us and one sine run (10 kHz
+mode) after 0.57 us, and both ran again with a finer step limit. dc and sine are
+most of the cost, and neither was made cheaper in this work.
 
 ## Documents
 

@@ -82,14 +82,14 @@ trim.
 At the three corners of the performance table the codes are 4 at tt and 27 C
 (residual 1.70% in the 40 kHz mode, 3.23% in the 10 kHz mode), 2 at slow and 0 C,
 and 5 at fast and 85 C, the same in both modes. These come from the `trim` bench and
-the searches of the other trimmed benches in the CI run of 635b495. The search
+the searches of the other trimmed benches in the CI run of 7ba8b97. The search
 itself is a measurement on the two integrators, so a production test can run the
 same steps on silicon. The codes at the corners beyond these three are in
 `doc/crossings.md`.
 
 ## Performance
 
-Every figure below comes from one sign-off run on a clean clone, the CI run of commit 635b495 (2026-12-21), which ended SIGNOFF PASS. The
+Every figure below comes from one sign-off run on a clean clone, the CI run of commit 7ba8b97 (2026-12-21), which ended SIGNOFF PASS. The
 blocks are simulated from their SPICE netlists, and the core (comparator, latch,
 retiming flip-flop and fast DAC) from its extracted layout. The model's rows
 simulate the real-number model with the block parameters that the same run
@@ -98,7 +98,7 @@ wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and
 capacitors).
 
 <!-- performance table: begin -->
-<!-- written by scripts/datasheet_tables.py from the CI run of 635b495 -->
+<!-- written by scripts/datasheet_tables.py from the CI run of 7ba8b97 -->
 | Row | Limit | tt corner | Worst | Where | Simulated on |
 |---|---|---|---|---|---|
 | impulse | at most 10 % | 6.528 % | 7.025 % | fast mode=0 | schematic blocks, extracted core |
@@ -123,7 +123,7 @@ capacitors).
 | setup_slack | at least 0 ns | no corner | 7.019 ns | slow Liberty, 1.08 V, 125 C | routed layout |
 | hold_slack | at least 0 ns | no corner | 0.158 ns | fast Liberty, 1.32 V, -40 C | routed layout |
 | trim | at most 4.8 % | 4.105 % | 4.699 % | slow temp=85 | schematic blocks, extracted core |
-| restart | at most 2 us | 0.115 us | 0.12 us | slow temp=0 | schematic blocks, extracted core |
+| restart | at most 2 us | 0.11 us | 0.12 us | slow temp=85 | schematic blocks, extracted core |
 | decoder | at most 0 lines | 0 lines | 0 lines | tt | schematic |
 <!-- performance table: end -->
 
@@ -169,7 +169,24 @@ residual near 4.8% can reach the 10% limit: at slow_hot in the 10 kHz mode it is
 
 ## Beyond the locked corners
 
-CROSSINGS
+The three locked corners do not reach every combination that the ranges allow.
+Each block's shortest bench and the impulse bench also ran at five crossings
+(`make crossings`, outside CI), and every row held there. `doc/crossings.md` has
+every figure with its run.
+
+| Crossing | Transistors, passives, supply, temperature | Worst figures |
+|---|---|---|
+| slow_hot | ss, wcs, 1.08 V, 85 C | impulse 9.98% (10 kHz mode), trim 4.71%, noise 14.3 uVrms |
+| fast_cold | ff, bcs, 1.32 V, 0 C | impulse 9.82% (40 kHz mode), trim 4.57%, ota_pm 66.5 deg |
+| fast_hot_low | ff, bcs, 1.08 V, 85 C | impulse 7.58% (10 kHz mode), trim 3.85% |
+| ss_bcs_cold | ss, bcs, 1.08 V, 0 C | impulse 3.90%, ota_pm 61.2 deg, quantizer 4.27 ns |
+| ff_wcs_hot | ff, wcs, 1.32 V, 85 C | impulse 8.71% (10 kHz mode), noise 13.9 uVrms |
+
+The impulse error is largest where the trim residual is, at the ends of the
+code range (code 0 at slow_hot and ff_wcs_hot, code 7 at fast_cold), because
+sample 8 moves by about 1.8 times the residual. A fourth trim bit would halve it.
+
+MISMATCH
 
 ## Plots
 
@@ -177,7 +194,7 @@ CROSSINGS
 
 The model's output spectrum at tt for a -6 dBFS tone in bin 41 of 2^15 clocks
 (12.8 kHz in the 40 kHz mode, 3.2 kHz in the 10 kHz mode), with the block
-parameters that the `model` bench measured in the CI run of 635b495. The dashed line
+parameters that the `model` bench measured in the CI run of 7ba8b97. The dashed line
 is the band edge. In band the floor is the injected `.noise` estimate, and the
 second-order shaping rises above it from about the band edge.
 

@@ -419,6 +419,25 @@ follows the trim code.
   pulses bench now fits a first-order lag to each integrator's own response and
   gives the calculator the DAC pulses delayed by it.
 
+## Model
+
+- **Lag fits that could not tell the input from the DAC.** The first fit of each
+  integrator's lag ran only up to the trim segment's second input step. There the
+  input and the DAC change together at the edge and are constant on either side,
+  so their integrals are nearly the same ramp, and the fit returned path gains of
+  -4 and -45 where 1 and 2 were expected. The fit now runs to the end of the
+  segment, where the second input step moves the input alone. Its input gains
+  then match the RC that the trim search measures within 2 to 4% in the 40 kHz
+  mode, and within 10% in the 10 kHz mode, whose segment has only 1.6 periods after
+  that step. The model therefore takes RC from the search and only the lags from
+  the fits.
+- **Fitted lags 0.015 T long.** The lag and the integral were first taken with the
+  input held over each 0.01 T step, which leads a sampled continuous wave by half a
+  step in each, so a synthetic integrator with a 0.12 T lag fitted 0.135 T. The
+  fits now integrate by trapezoids and lag a wave taken as straight between its
+  samples, which is exact for it, and the same synthetic case fits within 0.006 T
+  (`tests/python/test_parameters.py`).
+
 ## Decimator
 
 - **Yosys's own reader dropped the bitstream.** The first RTL added
@@ -532,3 +551,11 @@ moved by 2.3 and 1.9 mV, and the row is met with 0.10 us
 (`scripts/crossings.py run --bench restart --corner ss_bcs_cold`). At tt the levels
 moved by 0.6 and 0.5 mV and the figure stayed at 0.10 and 0.11 us.
 
+
+### The core's sign-off beside the modulator's
+
+To shorten CI, the Makefile once ran `signoff/core.toml` in the background while
+`signoff/ocadel.toml` ran. The modulator's run already keeps eight runs on the
+eight cores, so the core's six quantizer runs, DRC and LVS only slowed its first
+runs (impulse at most 6.1 minutes a run in the CI run of 7ba8b97, against 3.8 in
+that of 635b495). The Makefile runs the core's sign-off first again.
