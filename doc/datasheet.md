@@ -186,7 +186,16 @@ The impulse error is largest where the trim residual is, at the ends of the
 code range (code 0 at slow_hot and ff_wcs_hot, code 7 at fast_cold), because
 sample 8 moves by about 1.8 times the residual. A fourth trim bit would halve it.
 
-MISMATCH
+Mismatch was drawn at tt with fixed seeds (`make mismatch`, outside CI). Over five
+samples the impulse error is 1.13 to 4.64% in the 40 kHz mode (each sample with its
+own trim search), against 2.14% without mismatch. The dc runs over mismatch were
+not repeated on the final design, because they take about 20 minutes each here.
+Their last run, on commit 4eb0938 with the same circuits and the same dc deck, gave
+at most 0.0078 FS of mean error, 0.254 V of swing and 49 clocks to convert over five
+samples at each DC input. The comparator's input offset over 20 samples is -5.3 mV on
+average with a sigma of 10.1 mV (-21.5 to 20.5 mV). It adds at the quantizer input,
+where one unit is 75 mV, so the loop shapes it with the quantization error. Supply rejection is measured over 20 mismatch
+samples in every CI run (the psrr row).
 
 ## Plots
 
