@@ -52,9 +52,10 @@ in the digital domain of the sensor hub.
 
 Drive CLK at the clock of the mode that MODE selects, and set TRIM2..TRIM0 to the
 code for your process corner and temperature (Trim codes, below). The bias starts
-by itself within a few microseconds of the supply ramp, and the bitstream mean is
-within 0.02 FS of a DC input at most 64 clocks after the supplies reach 90%. The
-integrators recover from either rail within 2 us.
+by itself and has settled by the time the supply reaches 90%, for ramps of 1 us and
+1 ms. The bitstream mean over 32 clocks is within 0.02 FS of a DC input within 64
+clocks of the supply ramp (50 at worst in the `dc` bench), and both integrators
+recover from either rail within 2 us (0.12 us at worst in the `restart` bench).
 
 The decimator maps each bit to +1 or -1 and filters it with three integrators and
 three combs at a decimation of 32. A word is the sum of the mapped bits over the
@@ -136,13 +137,13 @@ includes a white noise of the same in-band power as the `.noise` estimate at the
 searched code in each mode (10.8 to 12.4 uVrms), and no clock jitter or
 distortion of the integrators. The decimator's slack is that of the routed design
 with its extracted parasitics and a 5% derate, at the kit's slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) standard-cell Liberty, which are the kit's only
-temperatures.
+and fast (1.32 V, -40 C) standard-cell Liberty, the kit's two timing corners for its cells.
 
 The four planted faults of the sign-off were all caught in the same run: a
 start-up device left on (startup row), one half of the comparator's input pair
 swapped in the layout (LVS of the core), the 40 kHz P leg of Rfast drawn at half
-length (agreement row, 9.6% at tt in the 40 kHz mode), and the decimator's
+length (agreement row; 9.6% at tt in the 40 kHz mode in a `signoff sim` of a
+patched copy), and the decimator's
 saturation dropped (decimator row).
 
 ## Errors after RC trim
