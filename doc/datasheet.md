@@ -136,9 +136,9 @@ noise analysis, so the clocked parts' noise is not in it. The model's SNDR
 includes a white noise of the same in-band power as the `.noise` estimate at the
 searched code in each mode (10.8 to 12.4 uVrms), and no clock jitter or
 distortion of the integrators. The decimator's slack is that of the routed design
-with its extracted parasitics and a 5% derate, at the kit's slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) standard-cell Liberty at 1.2 V supply range ends, which bracket the specification's
-0 to 85 C.
+with its extracted parasitics and a 5% derate, timed with the kit's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty, whose temperatures
+bracket the specification's 0 to 85 C.
 
 The four planted faults of the sign-off were all caught in the same run: a
 start-up device left on (startup row), one half of the comparator's input pair
