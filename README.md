@@ -312,7 +312,10 @@ ran beside the modulator's in 7ba8b97 and kept six more runs on the eight cores 
 its first 7 minutes; the Makefile runs it first again. And one dc run (slow,
 +0.5 FS) stopped on 'timestep too small' after 8.8 us and one sine run (10 kHz
 mode) after 0.57 us, and both ran again with a finer step limit. dc and sine are
-most of the cost, and neither was made cheaper in this work.
+most of the cost, and neither was made cheaper in this work. A later CI run, of
+ac0f9f0, shared the machine with the mismatch runs of `make mismatch`, and five dc
+and sine runs passed signoff's 30-minute time-out, so that run ended SIGNOFF ERROR.
+Those two benches now have 60 minutes (`minutes` in `signoff/ocadel.toml`).
 
 ## Documents
 

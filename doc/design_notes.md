@@ -559,3 +559,12 @@ To shorten CI, the Makefile once ran `signoff/core.toml` in the background while
 eight cores, so the core's six quantizer runs, DRC and LVS only slowed its first
 runs (impulse at most 6.1 minutes a run in the CI run of 7ba8b97, against 3.8 in
 that of 635b495). The Makefile runs the core's sign-off first again.
+
+### dc and sine past signoff's time-out
+
+On this machine a dc or sine run took up to 25 minutes in a CI run of its own
+(7ba8b97), and in the CI run of ac0f9f0, which shared the machine with the
+comparator offset runs of `make mismatch`, five of them passed signoff's default
+30 minutes and the run ended SIGNOFF ERROR. The dc and sine benches now have
+60 minutes. The runs themselves were not made cheaper (`signoff/pending`,
+cpu_budget).
