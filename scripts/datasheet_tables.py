@@ -18,7 +18,6 @@ SOURCE = {
     "decimator": "RTL, Icarus", "reset": "RTL, Icarus",
     "route": "routed layout", "setup_slack": "routed layout", "hold_slack": "routed layout",
     "psrr": "schematic", "noise": "schematic, .noise estimate", "startup": "schematic",
-    "ota_pm": "schematic, extracted core", "cmfb_pm": "schematic, extracted core",
     "quantizer": "extracted core", "decoder": "schematic",
 }
 TRANSISTORS = "schematic blocks, extracted core"
@@ -73,10 +72,12 @@ def table(rows, values):
             continue
         worst = pick(found, key=lambda item: item[1])
         typical = [value for where, value in found if re.match(r"tt\b", where)]
-        typical_text = f"{number(pick(typical))} {unit}" if typical else "not run at tt"
         if name in WHERE:
-            typical_text = "no corner"
-        lines.append(f"| {name} | {limit} | {typical_text} | {number(worst[1])} {unit} | {WHERE.get(name, worst[0])} | "
+            typical_text, where = "no corner", WHERE[name]
+        else:
+            typical_text = f"{number(pick(typical))} {unit}" if typical else "not run at tt"
+            where = worst[0]
+        lines.append(f"| {name} | {limit} | {typical_text} | {number(worst[1])} {unit} | {where} | "
                      f"{SOURCE.get(name, TRANSISTORS)} |")
     return "\n".join(lines)
 

@@ -79,17 +79,10 @@ not met. The corners beyond the locked three and the mismatch runs are in
 
 ### Trim codes
 
-Each trimmed bench searches its own mode's code at the corner it simulates. The
-residual is the worse integrator.
-
-| Corner | 40 kHz, 0 C | 40 kHz, 85 C | 10 kHz, 0 C | 10 kHz, 85 C |
-|---|---|---|---|---|
-| tt | code 5, 2.50% | code 2, 0.77% | code 5, 4.11% | code 2, 0.73% |
-| slow | code 2, 1.74% | code 0, 3.89% | code 2, 1.20% | code 0, 4.70% |
-| fast | code 7, 4.64% | code 5, 1.62% | code 7, 3.33% | code 5, 3.62% |
-
-At the locked corners the codes are 4 (tt, 27 C), 2 (slow, 0 C) and 5 (fast,
-85 C) in both modes.
+Each trimmed bench searches its own mode's code at the corner it simulates. At the
+locked corners the codes are 4 (tt, 27 C), 2 (slow, 0 C) and 5 (fast, 85 C) in both
+modes. `doc/datasheet.md` gives the code and residual at each corner and
+temperature end.
 
 ## Getting started
 

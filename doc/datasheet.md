@@ -111,8 +111,8 @@ capacitors).
 | noise | at most 15 uVrms | 13.31 uVrms | 14.3 uVrms | slow temp=85 | schematic, .noise estimate |
 | quantizer | at most 5 ns | 2.171 ns | 4.266 ns | slow temp=0 | extracted core |
 | power | at most 500 uW | 437.1 uW | 437.1 uW | tt vin=-0.5 | schematic blocks, extracted core |
-| ota_pm | at least 60 deg | 69.46 deg | 66.52 deg | fast temp=0 | schematic, extracted core |
-| cmfb_pm | at least 45 deg | 70.97 deg | 64.03 deg | fast temp=0 | schematic, extracted core |
+| ota_pm | at least 60 deg | 69.46 deg | 66.52 deg | fast temp=0 | schematic blocks, extracted core |
+| cmfb_pm | at least 45 deg | 70.97 deg | 64.03 deg | fast temp=0 | schematic blocks, extracted core |
 | startup | at most 10 us | 0 us | 0 us | tt ramp_us=1 temp=0 | schematic |
 | sndr_10k | at least 72 dB | 80.37 dB | 79.6 dB | fast | model |
 | sndr_40k | at least 72 dB | 80.77 dB | 80.44 dB | fast | model |
