@@ -130,7 +130,7 @@ def synthesize(tmp_path, reader):
     netlist = tmp_path / "sinc3.v"
     script = f"{reader}; synth -top sinc3; write_verilog -noattr {netlist}"
     print(f"flow: yosys {script}")
-    subprocess.run(["yosys", "-q", "-m", "slang", "-p", script], check=True, cwd=tmp_path)
+    subprocess.run(["yosys", "-q", "-p", script], check=True, cwd=tmp_path)
     return netlist.read_text()
 
 
