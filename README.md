@@ -33,14 +33,14 @@ gives the code for each corner.
 ## Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone of
-commit 7ba8b97 (2026-12-21), at the three locked
-corners (tt: 1.2 V, 27 C; slow: ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V,
-85 C, bcs passives). The blocks are simulated from their SPICE netlists and the
-core (quantizer, retiming flip-flop and fast DAC) from its extracted layout. The
-model rows simulate the real-number model with the parameters that the same run
-measured on those blocks at each corner. The run ended SIGNOFF PASS for both
-configurations. `doc/datasheet.md` gives the same run's table with its typical
-column.
+commit 7ba8b97 (2026-12-21), at the three locked corners (tt: 1.2 V, 27 C; slow:
+ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The blocks
+are simulated from their SPICE netlists and the core (quantizer, retiming flip-
+flop and fast DAC) from its extracted layout. The model rows simulate the real-
+number model with the parameters that the same run measured on those blocks at
+each corner. The run ended SIGNOFF PASS for both configurations, and the CI run of
+edc1e5e gave the same figures. `doc/datasheet.md` gives the same run's table with
+its typical column.
 
 | Row | Limit | Measured, worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
@@ -271,44 +271,41 @@ with `make flow`.
 
 ### Simulation cost
 
-The table is written by `scripts/cpu_table.py` from the CI run of 7ba8b97. Each run
-is one single-threaded ngspice, eight at a time on eight cores, so its wall time
-stands for its CPU time; the flow's is wall time on its threads.
+The table is written by `scripts/cpu_table.py` from the CI run of edc1e5e, in which
+nothing else ran on the machine. Each run is one single-threaded ngspice, eight at
+a time on eight cores, so its wall time stands for its CPU time; the flow's is wall
+time on its threads.
 
 | Bench | Runs | Clocks a run | CPU minutes | Longest run, minutes |
 |---|---|---|---|---|
-| agreement | 6 | search, .noise, 2 copies x 12, model | 14.7 | 3.0 |
-| dc | 6 | search + 320 | 127.1 | 24.9 |
+| agreement | 6 | search, .noise, 2 copies x 12, model | 16.4 | 3.0 |
+| dc | 6 | search + 320 | 110.5 | 22.5 |
 | decimator | 1 | Icarus | 0.1 | 0.1 |
 | decoder | 3 | 8 codes | 0.2 | 0.1 |
-| flow | 1 | OpenROAD on 4 threads, wall time | 6.2 | 6.2 |
-| impulse | 6 | search, start point, 2 copies x 12 | 35.3 | 6.1 |
-| model | 3 | 2 searches, 2 .noise, 2 x (512 + 2^15) in the model | 5.8 | 2.2 |
-| noise | 6 | .noise | 0.7 | 0.2 |
-| psrr | 60 | ac | 6.8 | 0.3 |
-| quantizer | 6 | 16 | 10.3 | 1.9 |
-| restart | 6 | 2.5 us | 9.5 | 1.8 |
-| sine | 2 | search + 384 | 49.1 | 25.1 |
-| stability | 6 | ac | 14.1 | 2.7 |
+| flow | 1 | OpenROAD on 4 threads, wall time | 5.5 | 5.5 |
+| impulse | 6 | search, start point, 2 copies x 12 | 18.8 | 3.4 |
+| model | 3 | 2 searches, 2 .noise, 2 x (512 + 2^15) in the model | 7.5 | 2.9 |
+| noise | 6 | .noise | 0.6 | 0.2 |
+| psrr | 60 | ac | 7.0 | 0.2 |
+| quantizer | 6 | 16 | 8.9 | 1.8 |
+| restart | 6 | 2.5 us | 8.2 | 1.6 |
+| sine | 2 | search + 384 | 44.9 | 23.1 |
+| stability | 6 | ac | 13.4 | 2.5 |
 | startup | 12 | ramp | 0.2 | 0.0 |
-| trim | 6 | 2 searches | 8.8 | 1.9 |
-| all | | | 289.0 | |
+| trim | 6 | 2 searches | 8.3 | 1.7 |
+| all | | | 250.5 | |
 
-That run took 289 CPU minutes in its benches, 527 s more in the three planted
-faults, and 51 minutes in all, against the budget of 120 CPU minutes and the aim of
-30 minutes, so it is listed in `signoff/pending`. Three things inflate it. The
-machine is slower than the one of the earlier table (CI run of 0d3a74b, 114 CPU
-minutes, 27 minutes in all), and its speed varied: a dc run took 8.4 minutes on
-average there, and the one at tt and +0.5 FS took 14.9 in this machine's CI run of
-635b495 (with crossing runs beside it) and 22.0 in this one. The core's sign-off
-ran beside the modulator's in 7ba8b97 and kept six more runs on the eight cores for
-its first 7 minutes; the Makefile runs it first again. And one dc run (slow,
-+0.5 FS) stopped on 'timestep too small' after 8.8 us and one sine run (10 kHz
-mode) after 0.57 us, and both ran again with a finer step limit. dc and sine are
-most of the cost, and neither was made cheaper in this work. A later CI run, of
-ac0f9f0, shared the machine with the mismatch runs of `make mismatch`, and five dc
-and sine runs passed signoff's 30-minute time-out, so that run ended SIGNOFF ERROR.
-Those two benches now have 60 minutes (`minutes` in `signoff/ocadel.toml`).
+That run took 250 CPU minutes in its benches, 474 s more in the three planted
+faults, and 46 minutes in all, against the budget of 120 CPU minutes and the aim of
+30 minutes, so it is listed in `signoff/pending`. The machine is slower than the
+one of the earlier table (CI run of 0d3a74b, 114 CPU minutes, 27 minutes in all): a
+dc run took 8.4 minutes on average there and 18.4 here. One dc run (slow, +0.5 FS)
+stops on 'timestep too small' after 8.8 us and one sine run (10 kHz mode) after
+0.57 us, and both run again with a finer step limit. dc and sine are most of the
+cost, and neither was made cheaper in this work. A CI run of ac0f9f0, which shared
+the machine with the mismatch runs of `make mismatch`, had five dc and sine runs
+pass signoff's 30-minute time-out and ended SIGNOFF ERROR, so those two benches now
+have 60 minutes (`minutes` in `signoff/ocadel.toml`).
 
 ## Documents
 
