@@ -35,12 +35,12 @@ gives the code for each corner.
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone of
 commit 7ba8b97 (2026-12-21), at the three locked corners (tt: 1.2 V, 27 C; slow:
 ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The blocks
-are simulated from their SPICE netlists and the core (quantizer, retiming flip-
-flop and fast DAC) from its extracted layout. The model rows simulate the real-
-number model with the parameters that the same run measured on those blocks at
-each corner. The run ended SIGNOFF PASS for both configurations, and the CI run of
-edc1e5e gave the same figures. `doc/datasheet.md` gives the same run's table with
-its typical column.
+are simulated from their SPICE netlists and the core (quantizer, retiming
+flip-flop and fast DAC) from its extracted layout. The model rows simulate the
+real-number model with the parameters that the same run measured on those blocks
+at each corner. The run ended SIGNOFF PASS for both configurations, and the CI run
+of edc1e5e gave the same figures. `doc/datasheet.md` gives the same run's table
+with its typical column.
 
 | Row | Limit | Measured, worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
