@@ -509,6 +509,15 @@ def transistor_impulse(sim, mode, code, from_rest=False, x1_shift=0.0):
     return samples
 
 
+def searched_segment(sim, mode):
+    """Run the trim search and fit the DAC edges and lags of its segment at the chosen code."""
+    plan, period = TRIM_PLANS[mode], MODES[mode].period_s
+    search = trim_search(sim, mode, capture=True)
+    time, waves = search.capture
+    fit = parameters.segment_fit(time, waves, search.starts[search.code], period, plan.step_at, plan.after[1])
+    return search, fit
+
+
 def bench_impulse(sim):
     """The doublet response of the loop filter at the searched code.
 
@@ -520,11 +529,8 @@ def bench_impulse(sim):
     edge in the search's own segment.
     """
     mode = int(sim.parameter("mode"))
-    plan, period = TRIM_PLANS[mode], MODES[mode].period_s
-    search = trim_search(sim, mode, capture=True)
+    search, fit = searched_segment(sim, mode)
     code = search.code
-    time, waves = search.capture
-    fit = parameters.segment_fit(time, waves, search.starts[code], period, plan.step_at, plan.after[1])
     delay = parameters.charge_delay(fit.edges["slow"])
     log(f"slow path's charge delay {delay:.4f} T")
     samples = transistor_impulse(sim, mode, code, x1_shift=-delay)
@@ -562,12 +568,10 @@ def block_parameters(sim, mode, with_noise):
     integrator's lag, from which the calculator gives a1 to a3. The noise deck
     at that code gives the OTAs' open-loop gains and the input-referred noise.
     """
-    plan, period = TRIM_PLANS[mode], MODES[mode].period_s
-    search = trim_search(sim, mode, capture=True)
+    period = MODES[mode].period_s
+    search, fit = searched_segment(sim, mode)
     code = search.code
     r1, r2 = search.ratios[code]
-    time, waves = search.capture
-    fit = parameters.segment_fit(time, waves, search.starts[code], period, plan.step_at, plan.after[1])
     a1, a2, a3 = parameters.loop_coefficients(fit.edges, fit.tau1, fit.tau2)
     log(f"mode {mode}, code {code}: RC over nominal {r1:.4f} and {r2:.4f}, lags {fit.tau1:.3f} and "
         f"{fit.tau2:.3f} T, calculator a = {a1:.3f} {a2:.3f} {a3:.3f}")
