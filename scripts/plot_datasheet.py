@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from ocadel import spectrum  # noqa: E402
-from ocadel.bench import BAND_EDGE_BIN, TONE_BIN  # noqa: E402
+from ocadel.benches.model import BAND_EDGE_BIN, TONE_BIN  # noqa: E402
 from ocadel.design import MODES  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")

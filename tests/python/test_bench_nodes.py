@@ -1,4 +1,4 @@
-from ocadel.bench import flat_cells, flat_nodes
+from ocadel.harness import flat_cells, flat_nodes
 
 SCHEMATIC = """* cells
 .subckt core QINP CLK VDDA VSS

@@ -1,0 +1,186 @@
+"""ngspice runner and helpers of the command benches."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ROOT / "benches"
+ERROR_PATTERNS = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|"
+                            r"doAnalyses: |run simulation\(s\) aborted", re.MULTILINE)
+EDGE_NS = 0.2
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or could not be read."""
+
+
+def log(message):
+    print(f"bench: {message}", flush=True)
+
+
+class Simulation:
+    """One corner of one command bench: its header, cells and run folder."""
+
+    def __init__(self, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not environ.get(name)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.vddd = float(environ.get("SIGNOFF_VDDD", environ["SIGNOFF_VDD"]))
+        self.corner = environ.get("SIGNOFF_CORNER", "unknown")
+        self.environ = environ
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+    def parameter(self, name, default=None):
+        value = self.environ.get(f"SIGNOFF_{name.upper()}")
+        if value in (None, "", "none"):
+            if default is None:
+                raise BenchError(f"parameter {name} is not set")
+            return default
+        return float(value)
+
+    def deck(self, bench, tag, params, extra=""):
+        """Write the bench's deck with the corner's header and cells and the given parameters."""
+        lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+        body = []
+        for line in lines[1:]:
+            if line.startswith(".param ") and "{" not in line:
+                pairs = re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param "):])
+                line = ".param " + " ".join(f"{name}={params.get(name, value)}" for name, value in pairs)
+            body.append(line)
+        text = [lines[0], f".include {self.header}", f".include {self.netlist}"]
+        if extra:
+            text.append(f".include {extra}")
+        path = self.folder / f"{tag}.sp"
+        path.write_text(self.inner_nets("\n".join(text + body) + "\n", bench))
+        return path
+
+    def inner_nets(self, text, bench):
+        """Name the inner nets of drawn cells in `text` as their extracted netlists do."""
+        deck = (BENCHES / f"{bench}.sp").read_text()
+        return flat_nodes(text, flat_cells(self.netlist.read_text()), deck)
+
+    def run(self, bench, tag, params, extra="", retries=2):
+        """Run a deck; after 'timestep too small', run it again with a finer step limit.
+
+        ngspice occasionally stops at one point of a long switching transient
+        with the step at the limit of double precision. The same circuit on a
+        slightly different time grid passes, so the deck is run again with the
+        step limit at T/51, then T/53. Each retry is logged.
+        """
+        params = dict(params)
+        for attempt in range(retries + 1):
+            deck = self.deck(bench, tag, params, extra)
+            log(f"running {deck.name} at {self.corner}" + (f", step limit T/{params['stepdiv']}" if attempt else ""))
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=dict(self.environ),
+                                    capture_output=True, text=True)
+            output = result.stdout + result.stderr
+            (self.folder / f"{tag}.log").write_text(output)
+            failure = ERROR_PATTERNS.search(output)
+            if result.returncode == 0 and not failure:
+                return output
+            stuck = re.search(r"Timestep too small; time = (\S+)", output)
+            if stuck and attempt < retries:
+                log(f"ngspice stopped with 'timestep too small' at {float(stuck.group(1).rstrip(',')):.4g} s; retrying")
+                params["stepdiv"] = 51 + 2 * attempt
+                continue
+            detail = failure.group(0) if failure else f"exit code {result.returncode}"
+            if stuck:
+                detail = f"timestep too small at {stuck.group(1).rstrip(',')} s"
+            raise BenchError(f"ngspice failed on {deck.name} ({detail}); see {tag}.log")
+        raise BenchError(f"ngspice failed on {tag}")
+
+    def table(self, name):
+        """Read a wrdata file: time then value pairs; returns time and the value columns."""
+        path = self.folder / name
+        if not path.is_file():
+            raise BenchError(f"{name} was not written")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+            raise BenchError(f"{name} holds no usable samples")
+        return data[:, 0], data[:, 1::2]
+
+
+def flat_cells(netlist):
+    """Names of the subcircuits that instantiate no other subcircuit of the netlist.
+
+    An extracted cell is flat, and its inner nets are then named xff_s1, not xff.s1.
+    """
+    blocks = re.findall(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", netlist)
+    names = {name.lower() for name, _ in blocks}
+    flat = set()
+    for name, body in blocks:
+        used = {[token for token in line.split() if "=" not in token][-1].lower()
+                for line in body.splitlines() if line[:1] in ("X", "x") and len(line.split()) > 1}
+        if not used & names:
+            flat.add(name.lower())
+    return flat
+
+
+def flat_nodes(text, flat, instances=None):
+    """Write inner nets of flat cells as the extraction names them: xcore.xff.s1 becomes xcore.xff_s1.
+
+    The instances are found in `instances` (the deck's body) or else in `text`.
+    """
+    for cell in flat:
+        for instance in re.findall(rf"(?im)^(x\S*)[ \t].*[ \t]{re.escape(cell)}(?!\S)", instances or text):
+            text = re.sub(rf"(?i)(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)",
+                          lambda match: match[1] + match[2].replace(".", "_"), text)
+    return text
+
+
+def clock_drive(sim, period, count, start_high=False):
+    """Write the clock as explicit PWL points: rising edges at n T, falling at n T + T/2.
+
+    Every edge is listed so that its breakpoint is exact, not the pulse
+    source's running sum of periods.
+    """
+    edge = EDGE_NS * 1e-9
+    points = [(0.0, sim.vdd if start_high else 0.0)]
+    for n in range(count + 1):
+        if n > 0 or not start_high:
+            points += [(n * period, 0.0), (n * period + edge, sim.vdd)]
+        points += [(n * period + period / 2, sim.vdd), (n * period + period / 2 + edge, 0.0)]
+    points = [p for p in points if p[0] > 0 or p is points[0]]
+    text = " ".join(f"{t:.12e} {v:.4f}" for t, v in points)
+    (sim.folder / "clock_drive.spice").write_text(f"* clock\nVCLK clk_src 0 pwl({text})\n")
+
+
+def sample(time, wave, instants):
+    """Return the waveform at the given instants, linearly interpolated."""
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise BenchError("a sampling instant lies outside the simulated time")
+    return np.interp(instants, time, wave)
+
+
+def figure(output, name):
+    """Return the number that a deck printed as `name = value`."""
+    found = re.findall(rf"^{name} = (\S+)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"the deck printed {name} {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"the deck printed {name} as {found[0]}") from None
+
+
+def closed_loop_bits(sim, time, bs, vddd, period, count):
+    """Bits from BS three quarters into each period, counted from the supply ramp."""
+    instants = (np.arange(count) + 0.75) * period
+    supply = sample(time, vddd, instants)
+    ready = int(np.argmax(supply > 0.9 * sim.vddd))
+    if supply[ready] <= 0.9 * sim.vddd:
+        raise BenchError("the digital supply never came up")
+    return ready, measure.sample_bits(sample(time, bs, instants[ready:]), sim.vddd)

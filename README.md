@@ -141,13 +141,18 @@ make datasheet RUN=abc1234   # the datasheet's plots and table from the last sig
 ## Verification
 
 Every bench is an ngspice deck in `benches/`. The RC-dependent benches
-(`impulse`, `dc`, `sine`) are run by `python/ocadel/bench.py`, which first runs
-the trim search at the corner being simulated, in the bench's own mode, and then
-the bench's deck with that code. The search measures the code nearest nominal and
-moves one code at a time, and each new code runs one settling segment before it
-is measured. Every bench that holds the core simulates its extracted layout
-(`make extracted`), with its parallel fingers and MIM units merged. Measurements on waveforms are in
-`python/ocadel/measure.py` and have their own tests in `tests/python/`.
+(`impulse`, `dc`, `sine`) are command benches, each in its own module in
+`python/ocadel/benches/`, and `python3 -m ocadel.bench NAME` runs one of them.
+Each first runs the trim search (`python/ocadel/trim_search.py`) at the corner
+being simulated, in the bench's own mode, and then the bench's deck with that
+code. The search measures the code nearest nominal and moves one code at a time,
+and each new code runs one settling segment before it is measured. The ngspice
+runner that every command bench uses is in `python/ocadel/harness.py`, and the
+runs of two loop-filter copies (`impulse`, `agreement`, `pulses`) are in
+`python/ocadel/loop_filter.py`. Every bench that holds the core simulates its
+extracted layout (`make extracted`), with its parallel fingers and MIM units
+merged. Measurements on waveforms are in `python/ocadel/measure.py` and have
+their own tests in `tests/python/`.
 
 ### Real-number model
 
