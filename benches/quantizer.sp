@@ -83,10 +83,19 @@ CWQ q 0 10f
 * bitstream pin
 CBS bs 0 100f
 
+* Step limit in the two 1 mV decisions. Each pulse has a corner every 0.1 ns for 10 ns
+* from 2 ns before rising edges 3 and 7, and ngspice lands on every corner. Elsewhere a
+* 1 ns limit is enough, but in these windows it makes the latch resolve up to 0.12 ns
+* early at slow.
+VSTEP3 step3 0 pulse(0 1 {3.5*tper - 2n} 0.1n 0.1n 0.1n 0.4n 25)
+RSTEP3 step3 0 1k
+VSTEP7 step7 0 pulse(0 1 {7.5*tper - 2n} 0.1n 0.1n 0.1n 0.4n 25)
+RSTEP7 step7 0 1k
+
 .control
 set num_threads=1
 save clk q bs qinp qinn fbp vdda_src vvdda#branch xdut.xdac.xp1.ref xdut.xdac.xn1.ref
-tran 0.05n 927.7n 0 0.1n
+tran 0.05n 927.7n 0 1n
 
 let period = 97.65625n
 let supply = v(vdda_src)[0]
