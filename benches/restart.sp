@@ -76,8 +76,8 @@ CBS bs 0 100f
 * both integrators' outputs at the start level, the flip-flop at B = 1
 .ic v(x1p)={start} v(x1n)={start} v(x2p)={start} v(x2n)={start}
 .ic v(xcore.xff.m1)={vdd} v(xcore.xff.m2)=0 v(xcore.xff.m3)={vdd}
-* KLU, reltol 1e-3 and a 5 ns step take two thirds off the run; the figure is judged
-* at 10 mV
+* KLU and reltol 1e-3 take two thirds off the run, and a 20 ns step limit a quarter of
+* what is left. The figure is judged at 10 mV on the 5 ns grid of linearize.
 .option method=gear reltol=1e-3 klu
 
 .control
@@ -100,7 +100,7 @@ foreach pass 0 1
   end
   alterparam start = 0.6
   reset
-  tran 5n 600n 0 5n
+  tran 5n 600n 0 20n
   linearize x1p x1n x2p x2n
   let out1 = v(x1p) - v(x1n)
   let out2 = v(x2p) - v(x2n)
@@ -136,7 +136,7 @@ foreach level 0 1 2
   end
   alterparam start = $&value
   reset
-  tran 5n 2.5u 0 5n
+  tran 5n 2.5u 0 20n
   linearize x1p x1n x2p x2n
   if $level = 0
     set rest = $curplot
