@@ -6,7 +6,7 @@ export PYTHONPATH := $(CURDIR)/python
 SIGNOFF ?= signoff
 PYTHON_EXE ?= $(PYTHON)
 
-.PHONY: all setup build gmid layout extracted signoff check pytest decimator flow pulses crossings mismatch crossings-doc datasheet clean
+.PHONY: all setup build gmid layout extracted signoff check pytest decimator flow pulses nodeset crossings mismatch crossings-doc datasheet clean
 
 all: build signoff
 
@@ -53,6 +53,10 @@ pulses: build extracted
 	$(PYTHON) -m ocadel.loop_cli measured \
 	    1=build/signoff/ocadel-design.sim.pulses/spec/pulses/tt/pulses_mode1.csv \
 	    0=build/signoff/ocadel-design.sim.pulses/spec/pulses/tt/pulses_mode0.csv
+
+# operating-point guesses of the noise and psrr decks, after a change to the front end
+nodeset:
+	$(SIGNOFF) sim benches/design.toml nodeset --corner tt
 
 # each block's shortest bench and the impulse bench at the crossing corners, outside CI;
 # the document is written even when a run fails, and the target then fails

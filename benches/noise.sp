@@ -69,43 +69,32 @@ L2N out2n sum2n 5e11
 * KLU gives wrong .noise results, so the sparse solver is asked for by name
 .option sparse
 
-* Start the operating point near common mode. Newton converges from these guesses at
-* most corners, gmin stepping never does, and source stepping takes over the rest.
-.nodeset v(sum1p)=0.6 v(sum1n)=0.6 v(out1p)=0.6 v(out1n)=0.6
-.nodeset v(sum2p)=0.6 v(sum2n)=0.6 v(out2p)=0.6 v(out2n)=0.6
+* Start the operating point from every node's tt value, from which Newton converges at
+* tt, slow and fast. Gmin stepping never does, and source stepping takes over where
+* Newton fails. The noise analysis keeps its operating point as the plot op1, which is
+* checked.
 .include benches/front_end_nodeset.spice
-.option gminsteps=0
+.option gminsteps=0 keepopinfo
 
 .control
 set num_threads=1
-
-* a follower also has a railed solution, so the point must sit at common mode
-op
-let cm1 = (v(out1p) + v(out1n)) / 2 - v(vcm)
-let cm2 = (v(out2p) + v(out2n)) / 2 - v(vcm)
-let cm1_mv = cm1 * 1e3
-let cm2_mv = cm2 * 1e3
-echo "noise: output common mode $&cm1_mv and $&cm2_mv mV from VCM"
 set broken = 0
-if abs(cm1) > 10m
-  set broken = 1
-end
-if abs(cm2) > 10m
-  set broken = 1
-end
 
-* Refer the differential output noise to the differential input. The circuit is reset
-* first, because source stepping from the previous solution fails.
-reset
+* Refer the differential output noise to the differential input.
 noise v(out1p, out1n) VID dec 20 1 $&band
 let total = inoise_total * 1e6
+set noise_plot = $curplot
+setplot op1
+source benches/common_mode.ctl
+setplot $noise_plot
 if $broken = 1
   echo "noise: FAIL, an output common mode is over 10 mV from VCM"
   let total = 1000
 end
 echo "inoise_uvrms = $&total"
 
-* open-loop gain of each OTA at 1 Hz, output over summing node, for the model
+* Take the open-loop gain of each OTA at 1 Hz, output over summing node, for the model.
+* The circuit is reset first, because source stepping from the previous solution fails.
 reset
 ac lin 1 1 1
 let ota1 = mag(v(out1p) - v(out1n)) / mag(v(sum1p) - v(sum1n))

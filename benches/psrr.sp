@@ -58,43 +58,37 @@ L2N out2n sum2n 5e11
 
 .option sparse
 
-* Start the operating point near common mode. Newton converges from these guesses at
-* most corners, gmin stepping never does, and source stepping takes over the rest.
-.nodeset v(sum1p)=0.6 v(sum1n)=0.6 v(out1p)=0.6 v(out1n)=0.6
-.nodeset v(sum2p)=0.6 v(sum2n)=0.6 v(out2p)=0.6 v(out2n)=0.6
+* Start the operating point from every node's tt value, from which Newton converges at
+* tt, slow and fast. Gmin stepping never does, and source stepping takes over where
+* Newton fails. Each ac keeps its operating point as a plot, which is checked.
 .include benches/front_end_nodeset.spice
-.option gminsteps=0
+.option gminsteps=0 keepopinfo
 
 .control
 set num_threads=1
 save v(out1p) v(out1n) v(out2p) v(out2n) v(vcm)
-
-* a follower also has a railed solution, so the point must sit at common mode
-op
-let cm1 = (v(out1p) + v(out1n)) / 2 - v(vcm)
-let cm2 = (v(out2p) + v(out2n)) / 2 - v(vcm)
-let cm1_mv = cm1 * 1e3
-let cm2_mv = cm2 * 1e3
-echo "psrr: output common mode $&cm1_mv and $&cm2_mv mV from VCM"
 set broken = 0
-if abs(cm1) > 10m
-  set broken = 1
-end
-if abs(cm2) > 10m
-  set broken = 1
-end
 
-* Take the signal gain and then the supply gain, each from a reset circuit, because
-* source stepping from the previous solution fails.
-reset
+* signal gain
 ac dec 10 1 40k
 let signal = mag(v(out1p) - v(out1n))
 set signal_plot = $curplot
+setplot previous
+source benches/common_mode.ctl
+setplot $signal_plot
+
+* Take the supply gain from a reset circuit, because source stepping from the previous
+* solution fails.
 reset
 alter @vid[acmag] = 0
 alter @vdd[acmag] = 1
 ac dec 10 1 40k
 let supply = mag(v(out1p) - v(out1n))
+set supply_plot = $curplot
+setplot previous
+source benches/common_mode.ctl
+setplot $supply_plot
+
 let rejection = db({$signal_plot}.signal / supply)
 let worst = vecmin(rejection)
 if $broken = 1
