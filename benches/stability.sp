@@ -87,8 +87,9 @@ RHOLD2 xcore.xff.m2 0 1meg
 * Newton and gmin stepping fail on the beta multiplier, the DAC gate logic and the
 * follower loops and only cost time, so source stepping finds every point. The 1 TOhm
 * shunts keep the 10 kHz mode's idle resistor legs from a singular matrix (1 pA at
-* most, against microamps in every branch).
-.option noopiter gminsteps=0 rshunt=1e12
+* most, against microamps in every branch). Each ac keeps its operating point as a
+* plot, which the control block checks, so no separate op is run.
+.option noopiter gminsteps=0 rshunt=1e12 keepopinfo
 
 .control
 set num_threads=1
@@ -101,73 +102,95 @@ set worst_cm = 1000
 set broken = 0
 
 * Sweep mode and the extreme trim codes, where the feedback factor and load are
-* extreme. Every analysis starts from a reset circuit, because source stepping from
-* the previous analysis's solution fails, and a reset also clears the ac drives.
+* extreme. Every ac starts from a reset circuit, because source stepping from the
+* previous analysis's solution fails or stalls, and a reset also clears the ac drives.
 foreach setting 1.0 1.7 0.0 0.7
   let mode_value = floor($setting)
   let code = floor(($setting - mode_value) * 10 + 0.01)
   alterparam mode = $&mode_value
   alterparam code = $&code
-  reset
   set mode_now = "$&mode_value"
   set code_now = "$&code"
 
-  * A follower also has a railed solution, so the point must sit at common mode with B = 1.
-  op
-  let cm1 = (v(out1p) + v(out1n)) / 2 - v(vcm)
-  let cm2 = (v(out2p) + v(out2n)) / 2 - v(vcm)
-  let cm1_mv = cm1 * 1e3
-  let cm2_mv = cm2 * 1e3
-  let bit = v(b) / v(vdda)
-  let current = -i(VDDA) * 1e6
-  echo "mode $mode_now code $code_now: output common mode $&cm1_mv and $&cm2_mv mV from VCM, B at $&bit of VDDA, $&current uA from VDDA"
-  if abs(cm1) > 10m
-    set broken = 1
-  end
-  if abs(cm2) > 10m
-    set broken = 1
-  end
-  if bit < 0.9
-    set broken = 1
-  end
-  destroy all
-
   foreach stage 1 2
-    * Kind 0 is the differential loop, broken at the ota outputs by Tian's injection
-    * pair. Kind 1 is the common-mode loop, which closes inside the ota from the sense
-    * node through the error amplifier to both the tail share and the output sinks. A
-    * drive at the amplifier's reference input gives its loop gain as the sense node's
-    * response over the amplifier's input difference. The drive also reaches the load
-    * replica (XMR2), so the figure includes that second path.
-    foreach kind 0 1
-      if $kind = 0
-        set loop = dm
-        reset
+    * Drive 0 is Tian's voltage pair and drive 1 his current pair at the ota outputs,
+    * which break the differential loop. Drive 2 is at the reference input of the
+    * common-mode amplifier, whose loop closes inside the ota from the sense node
+    * through the amplifier to both the tail share and the output sinks. Its loop gain
+    * is the sense node's response over the amplifier's input difference, and since
+    * the drive also reaches the load replica (XMR2), the figure includes that path.
+    * The first integrator's halves are nearly symmetric, so its common-mode drive runs
+    * with the voltage pair, which moves its margins by at most 0.11 deg (slow). The
+    * second integrator's load, the core at B = 1, is not, and there the shared sweep
+    * moved the margins by up to 0.6 deg, so its drive runs alone.
+    if $stage = 1
+      set drives = ( 0 1 )
+      set cmdrive = 0
+    else
+      set drives = ( 0 1 2 )
+      set cmdrive = 2
+    end
+    foreach drive $drives
+      reset
+      if $drive = 0
         alter VI{$stage}P acmag = 1
         alter VI{$stage}N acmag = 1
         alter VI{$stage}N acphase = 180
-        ac dec 20 1 1g
+        if $stage = 1
+          alter VCMI1 acmag = 1
+        end
+      end
+      if $drive = 1
+        alter II{$stage}P acmag = 1
+        alter II{$stage}N acmag = 1
+        alter II{$stage}N acphase = 180
+      end
+      if $drive = 2
+        alter VCMI{$stage} acmag = 1
+      end
+      ac dec 20 1 1g
+      set acplot = $curplot
+
+      * The point must sit at common mode with B = 1.
+      setplot previous
+      let bit = v(b) / v(vdda)
+      let current = -i(VDDA) * 1e6
+      echo "mode $mode_now code $code_now int$stage drive $drive: B at $&bit of VDDA, $&current uA from VDDA"
+      source benches/common_mode.ctl
+      if bit < 0.9
+        set broken = 1
+      end
+      setplot $acplot
+
+      * loop gains of each drive
+      if $drive = 0
         let forward = v(out{$stage}p) - v(out{$stage}n)
         let back = v(drive{$stage}p) - v(drive{$stage}n)
         let gain = back / (v(sum{$stage}n) - v(sum{$stage}p))
         let tv = -back / forward
         set vplot = $curplot
-        reset
-        alter II{$stage}P acmag = 1
-        alter II{$stage}N acmag = 1
-        alter II{$stage}N acphase = 180
-        ac dec 20 1 1g
+      end
+      if $drive = 1
         let through = i(VI{$stage}P) - i(VI{$stage}N)
         let ti = through / (2 - through)
         let tvv = {$vplot}.tv
         let loopgain = (tvv * ti - 1) / (tvv + ti + 2)
-      else
-        set loop = cm
-        reset
-        alter VCMI{$stage} acmag = 1
-        ac dec 20 1 1g
+        set dmplot = $curplot
+      end
+      if $drive = $cmdrive
         let sense = v(x{$stage}.xota.cmsense)
         let loopgain = sense / (v(vcm{$stage}) - sense)
+        set cmplot = $curplot
+      end
+    end
+
+    foreach kind 0 1
+      if $kind = 0
+        set loop = dm
+        setplot $dmplot
+      else
+        set loop = cm
+        setplot $cmplot
       end
 
       * phase margin at every falling unity crossing
@@ -194,30 +217,6 @@ foreach setting 1.0 1.7 0.0 0.7
       end
       let crossing_mhz = crossing / 1e6
       echo "mode $mode_now code $code_now int$stage $loop: pm $&margin deg at $&crossing_mhz MHz"
-
-      * Print the ota gain at 1 kHz and its unity-gain frequency, with its load. Below
-      * about 100 Hz the injected voltage sets the drive node, so the ratio there is not
-      * the ota's gain.
-      if $kind = 0
-        let again = mag({$vplot}.gain)
-        let dc_db = 20 * log10(again[60])
-        let j = 1
-        let unity = 0
-        while j < points
-          if again[j - 1] >= 1
-            if again[j] < 1
-              if unity = 0
-                let share = (again[j - 1] - 1) / (again[j - 1] - again[j])
-                let unity = real(f[j - 1]) + share * real(f[j] - f[j - 1])
-              end
-            end
-          end
-          let j = j + 1
-        end
-        let unity_mhz = unity / 1e6
-        echo "mode $mode_now code $code_now int$stage ota: gain $&dc_db dB at 1 kHz, unity $&unity_mhz MHz"
-      end
-
       if $kind = 0
         if margin < $worst_dm
           set worst_dm = "$&margin"
@@ -227,8 +226,32 @@ foreach setting 1.0 1.7 0.0 0.7
           set worst_cm = "$&margin"
         end
       end
-      destroy all
     end
+
+    * Print the ota gain at 1 kHz and its unity-gain frequency, with its load. Below
+    * about 100 Hz the injected voltage sets the drive node, so the ratio there is not
+    * the ota's gain.
+    setplot $vplot
+    let again = mag(gain)
+    let f = frequency
+    let points = length(again)
+    let dc_db = 20 * log10(again[60])
+    let j = 1
+    let unity = 0
+    while j < points
+      if again[j - 1] >= 1
+        if again[j] < 1
+          if unity = 0
+            let share = (again[j - 1] - 1) / (again[j - 1] - again[j])
+            let unity = real(f[j - 1]) + share * real(f[j] - f[j - 1])
+          end
+        end
+      end
+      let j = j + 1
+    end
+    let unity_mhz = unity / 1e6
+    echo "mode $mode_now code $code_now int$stage ota: gain $&dc_db dB at 1 kHz, unity $&unity_mhz MHz"
+    destroy all
   end
 end
 
