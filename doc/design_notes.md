@@ -568,3 +568,158 @@ comparator offset runs of `make mismatch`, five of them passed signoff's default
 30 minutes and the run ended SIGNOFF ERROR. The dc and sine benches now have
 60 minutes. The runs themselves were not made cheaper (`signoff/pending`,
 cpu_budget).
+
+### The plain decks
+
+The quantizer, stability, restart, psrr and noise decks were made cheaper without
+dropping a run, a setting or a window. Each deck was run before (the decks of 301ce39)
+and after at every locked corner, the two runs of a pair back to back, with `taskset
+-c 5,6,7 signoff sim signoff/ocadel.toml BENCH --corner C` and, for the quantizer,
+also `signoff/core.toml`. CPU is the run folder's wall time with one ngspice a core,
+on this machine while other jobs used the remaining cores, so expect some seconds of
+spread between repeats.
+
+| Bench | Runs in a sign-off | Before, s a run | After, s a run | Before, min | After, min |
+|---|---|---|---|---|---|
+| quantizer, core's configuration | 6 | 82.5 | 28.0 | 8.2 | 2.8 |
+| quantizer, models configuration | 6 | 33.7 | 14.7 | 3.4 | 1.5 |
+| stability | 6 | 58.8 | 45.3 | 5.9 | 4.5 |
+| restart | 6 | 28.2 | 20.4 | 2.8 | 2.0 |
+| psrr | 60 | 3.2 | 1.4 | 3.2 | 1.4 |
+| noise | 6 | 3.1 | 1.5 | 0.3 | 0.1 |
+| all | | | | 23.9 | 12.4 |
+
+The startup and decoder decks cost about 2 s a run and were left as they are.
+
+#### Quantizer
+
+The 0.1 ns step limit over the whole 9.5 clocks gave at least 9280 time points. The
+limit is now 1 ns, and two pulse sources put a corner every 0.1 ns into the 10 ns
+around rising edges 3 and 7, where the latch resolves the 1 mV inputs, so about 2700
+points remain. A 1 ns limit everywhere resolved 0.12 ns early at slow, 0 C. The
+resolve time at slow, 0 C on the extracted core was 4.270 ns before, 4.187 ns with
+1 ns everywhere and 4.306 ns with a 0.025 ns limit everywhere, and is 4.300 ns with
+the windows, so the new deck is nearer the fine reference than the old one (at tt,
+0 C: 2.170 ns before, 2.233 ns fine, 2.228 ns now). Every other figure moves by less
+than 7%. A 3 ns limit outside the windows took no further CPU off. The fine reference and
+the trial limits were run on copies of the run folder's `run.sp` with only the step
+limit or the windows changed.
+
+Figures of the core's configuration (extracted core), before and after:
+
+| Figure | tt, 0 C | tt, 85 C | slow, 0 C | slow, 85 C | fast, 0 C | fast, 85 C |
+|---|---|---|---|---|---|---|
+| resolve_ns | 2.170, 2.228 | 1.836, 1.895 | 4.270, 4.300 | 3.099, 3.147 | 1.373, 1.407 | 1.281, 1.308 |
+| decision_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| kickback_mv | 1.033, 1.053 | 1.092, 1.162 | 0.542, 0.548 | 0.607, 0.627 | 1.670, 1.727 | 1.629, 1.702 |
+| dac_delay_ns | 0.935, 0.935 | 0.926, 0.927 | 1.630, 1.632 | 1.532, 1.532 | 0.619, 0.619 | 0.630, 0.630 |
+| dac_skew_ps | 27.3, 27.4 | 22.5, 22.5 | 131.1, 132.0 | 83.6, 83.6 | 18.7, 18.9 | 16.2, 16.1 |
+| dac_cm_mv | 33.69, 33.93 | 29.11, 29.10 | 39.78, 40.00 | 30.84, 30.84 | 36.51, 36.69 | 30.35, 30.43 |
+| cff_delay_ns | 1.002, 1.002 | 0.993, 0.993 | 1.756, 1.758 | 1.664, 1.664 | 0.643, 0.642 | 0.658, 0.656 |
+| cff_step_fc | 442.2, 440.0 | 444.9, 442.5 | 401.1, 401.3 | 442.5, 442.0 | 404.0, 399.1 | 405.5, 400.2 |
+| ivdda_ua | 5.941, 5.950 | 6.117, 6.125 | 5.266, 5.265 | 5.309, 5.312 | 6.778, 6.792 | 7.371, 7.384 |
+
+The models configuration simulates the merged netlist (`core_merged.spice`). It gives
+the same resolve times within 5 ps and the same idle current within 0.1%, except at
+slow, 0 C, where its idle current is 4.38 uA against 5.27 uA from signoff's own
+extraction in the core's configuration, before and after this change alike. The
+difference has not been traced.
+
+#### Stability
+
+Every ac sweep still starts from a reset circuit and a source-stepped operating
+point, because nothing cheaper held at every corner and setting:
+
+- Source stepping from the previous solution stalled for over a minute at fast, 0 C,
+  mode 1, code 0 (an ac or an op after an op), and failed in its ac at the first
+  setting when the settings were changed with `alter` instead of a reset.
+- Newton from the previous solution failed after its 100 iterations (fast, 0 C, mode
+  0, code 7). Newton from every node of the exact solution as nodesets took 4
+  iterations, but the same guesses failed at another setting of the same corner.
+- KLU took 15% off, but at tt, 0 C, mode 0, code 7 source stepping failed and the
+  transient fallback stopped on 'timestep too small'.
+
+The deck now runs 20 sweeps and no separate op, where it ran 4 ops and 24 sweeps. Each
+sweep keeps its operating point (`keepopinfo`), and the B and common-mode checks run
+on every one of them, where they ran on the separate op before. The first
+integrator's common-mode drive runs in the same sweep as its differential voltage
+pair. Over the three corners and both temperature ends this moves its margins by at
+most 0.11 deg (mode 1, code 0, slow, 0 C: 85.99 to 86.09 deg) and its printed gain
+by at most 0.11 dB. The same sharing in the second integrator, whose load is the core
+at B = 1, moved its margins by up to 0.57 deg at tt and lost its OTA's unity crossing
+in one setting, and the common-mode drive beside the current pair moved the
+common-mode margins by up to 50 deg (fast, 0 C), so neither is used.
+
+| Corner | ota_pm before, after (deg) | cmfb_pm before, after (deg) |
+|---|---|---|
+| tt, 0 C | 69.464, 69.461 | 70.974, 70.973 |
+| tt, 85 C | 73.723, 73.722 | 71.582, 71.582 |
+| slow, 0 C | 70.534, 70.550 | 77.320, 77.319 |
+| slow, 85 C | 75.824, 75.825 | 77.992, 77.991 |
+| fast, 0 C (worst) | 66.520, 66.520 | 64.026, 64.025 |
+| fast, 85 C | 69.978, 69.978 | 64.883, 64.883 |
+
+These are the schematic blocks with the extracted core.
+
+#### Restart
+
+The step limit of the five transients is 20 ns, where it was 5 ns, and the outputs
+are still compared on the 5 ns grid of `linearize`. The operating points with the
+held outputs now take most of the run. The drifts at rest and the balance levels
+agree within 0.01 mV/us and 0.01 mV. The figure (schematic blocks, extracted core)
+moved only at tt, by one grid step:
+
+| Corner | settle_us before | settle_us after |
+|---|---|---|
+| tt, 0 C and 85 C | 0.10, 0.11 | 0.105, 0.115 |
+| slow, 0 C and 85 C (worst) | 0.10, 0.12 | 0.10, 0.12 |
+| fast, 0 C and 85 C | 0.09, 0.095 | 0.09, 0.095 |
+
+#### psrr and noise
+
+`benches/front_end_nodeset.spice` held hand-typed tt values for the bias, OTA and DAC
+nodes. Newton converged from them at tt and fast, but at slow every operating point
+of both decks fell back to source stepping (60 in the 20 psrr runs, 6 in the two
+noise runs). The file is now written by `scripts/front_end_nodeset.py`, which
+`make nodeset` runs as the design bench `nodeset` (`benches/design.toml`). It solves
+the psrr deck's operating point at tt without mismatch by source stepping, checks its
+common mode, and writes every node (310) as a nodeset. From these Newton converges at
+tt, slow and fast, in every psrr sample and at both temperature ends of the noise
+deck, with no source stepping and no transient fallback. Guesses of the bias, OTA and
+DAC nodes alone with the deck's 0.6 V guesses still fell back at slow, so the file
+keeps every node. The noise deck in the 10 kHz mode, as the model bench runs it,
+still needs source stepping (`signoff sim signoff/ocadel.toml model
+--corner tt`: 80.77 and 80.37 dB).
+
+Both decks also dropped their separate op. The psrr deck checks the operating point
+that each of its two ac sweeps keeps, and the noise deck the one that its noise
+analysis keeps. The circuit is still reset before the second analysis, because
+source stepping from the previous solution fails at slow.
+
+| Corner | psrr_db, worst of 20, before and after | inoise_uvrms at 0 C and 85 C, before and after |
+|---|---|---|
+| tt | 58.853, 58.853 | 10.373 and 13.310, the same |
+| slow (worst) | 54.579, 54.579 | 11.230 and 14.295, the same |
+| fast | 61.326, 61.326 | 9.596 and 12.349, the same |
+
+No psrr sample moved by more than 0.003 dB (schematic, 20 mismatch samples at each
+corner).
+
+#### The common-mode check
+
+The 10 mV check of both outputs against VCM is `benches/common_mode.ctl`, an ngspice
+script that the noise, psrr and stability decks `source`. ngspice finds it through
+the sourcepath that signoff sets to the project's root, both for the plain decks and
+for the noise deck that the model bench runs. A missing script stops ngspice with an
+error, which voids the run. Its first line must be `*ng_script`, because ngspice
+otherwise reads a sourced file as a new circuit and makes it the current one. With
+the OTAs' VCM input moved 30 mV above the checked VCM in a copy of the decks, every
+row failed as before: psrr printed 0 dB in all 20 samples at tt, noise 1000 uVrms and
+stability 0 deg.
+
+#### Failures met
+
+- The first noise deck read its total noise after it had switched to the operating
+  point's plot, so ngspice stopped on `&total: no such variable` and signoff voided
+  the run. The deck now switches back to the noise plot before it uses the total.
+- Stability with KLU and with shared sweeps in the second integrator, as above.
