@@ -1,34 +1,43 @@
 closed loop at a DC input
-.param mode=1 trim_code=4 clocks=320 vin=0.5 stepdiv=50
+.param mode=1 trim_code=4 clocks=320 vin=0.5 stepdiv=50 phase=1 start=0
 .csparam stepdiv={stepdiv}
 .csparam clocks={clocks}
+.csparam phase={phase}
+.csparam start={start}
 .csparam period={mode > 0.5 ? 97.65625n : 390.625n}
 .param period={mode > 0.5 ? 97.65625n : 390.625n}
 .param t0={trim_code - 2 * floor(trim_code / 2)}
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 .param t2={floor(trim_code / 4)}
 .param ramp=1u
-* KLU factors the matrix with far less fill-in than the default solver, for the same
-* waveforms within 0.1 uV over 30 clocks at tt and 11% less CPU. Keep the default
-* charge tolerance: a floor of 0.1 pC saved 20% but made ngspice stop with 'timestep
-* too small' about 1 ns after a clock edge on the extracted core.
+* The runner makes two runs (closed_loop in python/ocadel/harness.py). Phase 1 is the
+* supply ramp at a T/50 step limit, because a latch that resolves at low supply stops
+* ngspice with 'timestep too small' more often at larger steps. Phase 2 starts from
+* phase 1's last state, which seam.spice holds by .ic, at T/25. Looser tolerances stop
+* it where the comparator resolves a small input at slow (doc/design_notes.md). The
+* shunts give every net the diagonal entry that KLU needs for an .ic. KLU factors the
+* matrix with far less fill-in than the default solver.
 .option method=gear reltol=1e-3 klu
+.if (phase == 2)
+.option rshunt=1e12
+.endif
+.include seam.spice
 
-* supplies and references ramp up together from 0 V
-VDDA vdda_src 0 pwl(0 0 {ramp} {vdd})
+* supplies and references ramp up together from 0 V, and hold their level in phase 2
+VDDA vdda_src 0 pwl(0 {start > 0 ? vdd : 0} {ramp} {vdd})
 RDDA vdda_src vdda 1
 * board decoupling at the pins
 CDDA vdda 0 1n
-VDDD vddd_src 0 pwl(0 0 {ramp} {vddd})
+VDDD vddd_src 0 pwl(0 {start > 0 ? vddd : 0} {ramp} {vddd})
 RDDD vddd_src vddd 1
 CDDD vddd 0 1n
-VREFP vrefp_src 0 pwl(0 0 {ramp} 0.8)
+VREFP vrefp_src 0 pwl(0 {start > 0 ? 0.8 : 0} {ramp} 0.8)
 RREFP vrefp_src vrefp 100
 CREFP vrefp 0 100p
-VREFN vrefn_src 0 pwl(0 0 {ramp} 0.4)
+VREFN vrefn_src 0 pwl(0 {start > 0 ? 0.4 : 0} {ramp} 0.4)
 RREFN vrefn_src vrefn 100
 CREFN vrefn 0 100p
-VVCM vcm_src 0 pwl(0 0 {ramp} 0.6)
+VVCM vcm_src 0 pwl(0 {start > 0 ? 0.6 : 0} {ramp} 0.6)
 RVCM vcm_src vcm 100
 CVCM vcm 0 100p
 
@@ -47,8 +56,8 @@ VT2 t2_src 0 {t2 * vdd}
 RT2 t2_src t2 1k
 
 * DC input, vin of full scale (0.4 V differential)
-VINP inp_src 0 pwl(0 0 {ramp} {0.6 + 0.2 * vin})
-VINN inn_src 0 pwl(0 0 {ramp} {0.6 - 0.2 * vin})
+VINP inp_src 0 pwl(0 {start > 0 ? 0.6 + 0.2 * vin : 0} {ramp} {0.6 + 0.2 * vin})
+VINN inn_src 0 pwl(0 {start > 0 ? 0.6 - 0.2 * vin : 0} {ramp} {0.6 - 0.2 * vin})
 RINP inp_src inp 100
 RINN inn_src inn 100
 
@@ -64,8 +73,15 @@ set num_threads=1
 save v(bs) v(vddd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm) v(vdda) v(vrefp) v(vrefn)
 save i(vdda) i(vrefp) i(vrefn) i(vvcm)
 let tstep = period / stepdiv
-let tstop = clocks * period
+let tstop = clocks * period - start
+* phase 1 keeps every net for phase 2's start
+if phase = 1
+  save all
+end
 tran $&tstep $&tstop 0 $&tstep
+if phase = 1
+  write seam.raw
+end
 wrdata dc.dat v(bs) v(vddd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
 * analog power: VDDA plus what the references deliver
 let power = -v(vdda) * i(vdda) + abs(v(vrefp) * i(vrefp)) + abs(v(vrefn) * i(vrefn)) + abs(v(vcm) * i(vvcm))

@@ -1,5 +1,5 @@
 open loop filter, two copies driven apart by one or two bits
-.param mode=1 trim_code=4 clocks=17 stepdiv=50 settle=0
+.param mode=1 trim_code=4 clocks=17 stepdiv=25 settle=0
 .csparam stepdiv={stepdiv}
 .csparam settle={settle}
 .csparam mode={mode}

@@ -4,7 +4,7 @@ trim search on both integrators
 .param t0={trim_code - 2 * floor(trim_code / 2)}
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 .param t2={floor(trim_code / 4)}
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 
 * supplies and references
 VDDA vdda_src 0 {vdd}

@@ -1,6 +1,8 @@
 """ngspice runner and helpers of the command benches."""
+import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -72,29 +74,35 @@ class Simulation:
         deck = (BENCHES / f"{bench}.sp").read_text()
         return flat_nodes(text, flat_cells(self.netlist.read_text()), deck)
 
-    def run(self, bench, tag, params, extra="", retries=2):
-        """Run a deck; after 'timestep too small', run it again with a finer step limit.
+    def run(self, bench, tag, params, extra="", steps=(50, 51, 53)):
+        """Run a deck; after 'timestep too small', run it again with the next, finer step limit.
 
         ngspice occasionally stops at one point of a long switching transient
         with the step at the limit of double precision. The same circuit on a
         slightly different time grid passes, so the deck is run again with the
-        step limit at T/51, then T/53. Each retry is logged.
+        step limit at the next of `steps` (periods over the limit, T/51 and
+        T/53 after T/50). Each retry and each run's CPU time is logged.
         """
         params = dict(params)
-        for attempt in range(retries + 1):
+        for attempt, divider in enumerate(steps):
+            params["stepdiv"] = divider
             deck = self.deck(bench, tag, params, extra)
-            log(f"running {deck.name} at {self.corner}" + (f", step limit T/{params['stepdiv']}" if attempt else ""))
+            log(f"running {deck.name} at {self.corner}" + (f", step limit T/{divider}" if attempt else ""))
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=dict(self.environ),
                                     capture_output=True, text=True)
+            used = resource.getrusage(resource.RUSAGE_CHILDREN)
+            seconds = used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime
             output = result.stdout + result.stderr
             (self.folder / f"{tag}.log").write_text(output)
             failure = ERROR_PATTERNS.search(output)
             if result.returncode == 0 and not failure:
+                log(f"{deck.name} took {seconds:.1f} CPU seconds")
                 return output
             stuck = re.search(r"Timestep too small; time = (\S+)", output)
-            if stuck and attempt < retries:
-                log(f"ngspice stopped with 'timestep too small' at {float(stuck.group(1).rstrip(',')):.4g} s; retrying")
-                params["stepdiv"] = 51 + 2 * attempt
+            if stuck and attempt + 1 < len(steps):
+                log(f"ngspice stopped with 'timestep too small' at {float(stuck.group(1).rstrip(',')):.4g} s "
+                    f"after {seconds:.1f} CPU seconds; retrying")
                 continue
             detail = failure.group(0) if failure else f"exit code {result.returncode}"
             if stuck:
@@ -141,18 +149,20 @@ def flat_nodes(text, flat, instances=None):
     return text
 
 
-def clock_drive(sim, period, count, start_high=False):
-    """Write the clock as explicit PWL points: rising edges at n T, falling at n T + T/2.
+def clock_drive(sim, period, count, start_high=False, offset=0.0):
+    """Write the clock as explicit PWL points: rising edges at n T + offset, falling at n T + T/2 + offset.
 
     Every edge is listed so that its breakpoint is exact, not the pulse
-    source's running sum of periods.
+    source's running sum of periods. Edges before time zero are left out.
     """
     edge = EDGE_NS * 1e-9
     points = [(0.0, sim.vdd if start_high else 0.0)]
-    for n in range(count + 1):
-        if n > 0 or not start_high:
-            points += [(n * period, 0.0), (n * period + edge, sim.vdd)]
-        points += [(n * period + period / 2, sim.vdd), (n * period + period / 2 + edge, 0.0)]
+    for n in range(-1, count + 1):
+        rise, fall = n * period + offset, n * period + period / 2 + offset
+        if rise > 0 or (rise == 0 and not start_high):
+            points += [(rise, 0.0), (rise + edge, sim.vdd)]
+        if fall >= 0:
+            points += [(fall, sim.vdd), (fall + edge, 0.0)]
     points = [p for p in points if p[0] > 0 or p is points[0]]
     text = " ".join(f"{t:.12e} {v:.4f}" for t, v in points)
     (sim.folder / "clock_drive.spice").write_text(f"* clock\nVCLK clk_src 0 pwl({text})\n")
@@ -184,3 +194,94 @@ def closed_loop_bits(sim, time, bs, vddd, period, count):
     if supply[ready] <= 0.9 * sim.vddd:
         raise BenchError("the digital supply never came up")
     return ready, measure.sample_bits(sample(time, bs, instants[ready:]), sim.vddd)
+
+
+# closed loop in two runs
+
+SEAM_US = 1.3
+RAMP_STEPS = (50, 51, 53)
+BODY_STEPS = (25, 26, 28)
+
+
+def read_raw(path):
+    """Return the vector names and the values (points by vectors) of an ngspice binary raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{path.name} is not a binary raw file")
+    header = blob[:marker].decode(errors="replace")
+    try:
+        count = int(re.search(r"^No\. Variables:\s*(\d+)", header, re.MULTILINE)[1])
+        points = int(re.search(r"^No\. Points:\s*(\d+)", header, re.MULTILINE)[1])
+        listed = header.split("Variables:\n", 1)[1].splitlines()[:count]
+        names = [line.split()[1] for line in listed]
+    except (TypeError, IndexError) as error:
+        raise BenchError(f"{path.name} has an unreadable header ({error})") from None
+    if "complex" in header.lower().split("flags:", 1)[-1].splitlines()[0]:
+        raise BenchError(f"{path.name} holds a complex plot")
+    body = blob[marker + len(b"Binary:\n"):]
+    if len(names) != count or points < 1 or len(body) != 8 * count * points:
+        raise BenchError(f"{path.name} holds {len(body)} bytes, not {points} points of {count} vectors")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{path.name} holds values that are not finite")
+    return names, values
+
+
+def seam_state(names, values, prefix="xdut."):
+    """.ic lines that hold every net of the instance `prefix` at the given values.
+
+    Nets inside a device model (named with #) are left to the operating point.
+    """
+    held = [(name, value) for name, value in zip(names, values)
+            if name.lower().startswith(f"v({prefix}") and "#" not in name]
+    if not held:
+        raise BenchError(f"no net of {prefix.rstrip('.')} to hold")
+    lines = [".ic " + " ".join(f"{name}={value:.9g}" for name, value in held[k:k + 6]) for k in range(0, len(held), 6)]
+    return "* state at the end of the supply ramp's run\n" + "\n".join(lines) + "\n"
+
+
+def seam_clock(period):
+    """The rising edge a quarter period before the second run starts: the first edge after SEAM_US."""
+    return math.ceil(SEAM_US * 1e-6 / period)
+
+
+def closed_loop(sim, bench, tag, params, period, count, tables):
+    """Run a closed-loop deck over `count` clocks as two runs, and return each table's (time, waves) joined.
+
+    ngspice stops with 'timestep too small' where a latch resolves at low
+    supply, more often the larger its steps and tolerances, so the supply ramp
+    runs with RAMP_STEPS and the deck's tight tolerances. Its last point, a
+    quarter period after a rising edge, holds every net of the modulator, and
+    the second run starts from that state with BODY_STEPS and the deck's
+    looser tolerances. Each run keeps its own retries.
+    """
+    seam = seam_clock(period)
+    start = (seam + 0.25) * period
+    (sim.folder / "seam.spice").write_text("* no state: the run starts at the supply ramp\n")
+    clock_drive(sim, period, seam + 1)
+    sim.run(bench, f"{tag}_ramp", dict(params, phase=1, start=0, clocks=seam + 0.25), steps=RAMP_STEPS)
+    first = []
+    for name in tables:
+        first.append(sim.table(name))
+        (sim.folder / name).rename(sim.folder / f"{name}.ramp")
+    names, values = read_raw(sim.folder / "seam.raw")
+    if abs(values[-1, 0] - start) > 1e-3 * period:
+        raise BenchError(f"the ramp's run ended at {values[-1, 0]:.4g} s, not at {start:.4g} s")
+    (sim.folder / "seam.spice").write_text(seam_state(names, values[-1]))
+    (sim.folder / "seam.raw").unlink()
+    log(f"second run from the state at {start * 1e6:.3f} us, clock {seam} and a quarter")
+
+    clock_drive(sim, period, count - seam, start_high=True, offset=-0.25 * period)
+    sim.run(bench, tag, dict(params, phase=2, start=start, clocks=count), steps=BODY_STEPS)
+    joined = []
+    for name, (ramp_time, ramp_waves) in zip(tables, first):
+        time, waves = sim.table(name)
+        if ramp_waves.shape[1] != waves.shape[1]:
+            raise BenchError(f"the two runs wrote {name} with different columns")
+        kept = ramp_time < start
+        joined.append((np.concatenate((ramp_time[kept], time + start)), np.vstack((ramp_waves[kept], waves))))
+    return joined

@@ -3,7 +3,7 @@ import numpy as np
 
 from . import measure
 from .design import MODES, STATE1_V, STATE2_V
-from .harness import EDGE_NS, BenchError, clock_drive, log, sample
+from .harness import BODY_STEPS, EDGE_NS, BenchError, clock_drive, log, sample
 
 
 IMPULSE_CLOCKS = 12
@@ -56,7 +56,7 @@ def drive_copies(sim, bits, other, period, params, at_common_mode=False, x1_shif
         log("starting both copies at VCM")
     else:
         try:
-            sim.run("loop_filter", "loop_filter_op", dict(params, settle=1), extra="loop_filter_drive.spice", retries=0)
+            sim.run("loop_filter", "loop_filter_op", dict(params, settle=1), extra="loop_filter_drive.spice", steps=BODY_STEPS[:1])
             values = np.loadtxt(sim.folder / "loop_filter_start.dat", ndmin=2)[0, 1::2]
             if values.size != len(names) or not np.all(np.isfinite(values)):
                 raise BenchError("the operating point of the copies is incomplete")
@@ -98,7 +98,7 @@ def transistor_impulse(sim, mode, code, from_rest=False, x1_shift=0.0):
     params = {"mode": mode, "trim_code": code, "clocks": IMPULSE_CLOCKS}
     clock_drive(sim, period, IMPULSE_CLOCKS, start_high=True)
     drive = drive_copies(sim, bits, swapped, period, params, at_common_mode=from_rest, x1_shift=x1_shift)
-    sim.run("loop_filter", f"impulse_mode{mode}", params, extra=drive)
+    sim.run("loop_filter", f"impulse_mode{mode}", params, extra=drive, steps=BODY_STEPS)
     time, waves = sim.table("impulse.dat")
     instants = np.arange(IMPULSE_CLOCKS) * period
     base = sample(time, waves[:, 0], instants)

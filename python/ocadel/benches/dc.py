@@ -3,7 +3,7 @@ import numpy as np
 
 from .. import measure
 from ..design import MODES
-from ..harness import clock_drive, closed_loop_bits
+from ..harness import closed_loop, closed_loop_bits
 from ..trim_search import trim_search
 
 
@@ -16,9 +16,9 @@ def bench_dc(sim):
     period = MODES[mode].period_s
     code = trim_search(sim, mode).code
     count = DC_SETTLE + measure.DC_WINDOW
-    clock_drive(sim, period, count)
-    sim.run("dc", f"dc_vin{vin:+.2f}", {"mode": mode, "vin": vin, "trim_code": code, "clocks": count})
-    time, waves = sim.table("dc.dat")
+    (time, waves), (power_time, power_waves) = closed_loop(
+        sim, "dc", f"dc_vin{vin:+.2f}", {"mode": mode, "vin": vin, "trim_code": code}, period, count,
+        ("dc.dat", "dc_power.dat"))
     bs, vddd, x1p, x1n, x2p, x2n, vcm = (waves[:, i] for i in range(7))
     ready, bits = closed_loop_bits(sim, time, bs, vddd, period, count)
     start = measure.start_clocks(bits, vin) + ready
@@ -28,7 +28,6 @@ def bench_dc(sim):
     common = float(np.mean(vcm[window]))
     swing = measure.swing(outputs, common)
 
-    power_time, power_waves = sim.table("dc_power.dat")
     inside = power_time >= DC_SETTLE * period
     power = np.trapezoid(power_waves[inside, 0], power_time[inside]) / (power_time[inside][-1] - power_time[inside][0])
     print(f"trim_code = {code}")

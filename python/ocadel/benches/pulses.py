@@ -3,7 +3,7 @@ import numpy as np
 
 from .. import measure
 from ..design import MODES, STATE1_V, STATE2_V
-from ..harness import BenchError, clock_drive, log
+from ..harness import BODY_STEPS, BenchError, clock_drive, log
 from ..loop_filter import IMPULSE_CLOCKS, drive_copies
 from ..trim_search import trim_search
 
@@ -32,7 +32,7 @@ def bench_pulses(sim):
         params = {"mode": mode, "trim_code": code, "clocks": FLIP_AT + 4}
         clock_drive(sim, period, FLIP_AT + 4, start_high=True)
         drive = drive_copies(sim, bits, flipped, period, params)
-        sim.run("loop_filter", f"pulses_mode{mode}", params, extra=drive)
+        sim.run("loop_filter", f"pulses_mode{mode}", params, extra=drive, steps=BODY_STEPS)
         time, waves = sim.table("pulses.dat")
         phase = time / period - FLIP_AT
         grid = np.linspace(0.0, PULSE_END, 561)

@@ -3,7 +3,7 @@ import numpy as np
 
 from .. import measure
 from ..design import MODES
-from ..harness import BenchError, clock_drive, closed_loop_bits, log
+from ..harness import BenchError, closed_loop, closed_loop_bits, log
 from ..trim_search import trim_search
 
 
@@ -18,10 +18,8 @@ def bench_sine(sim):
     code = trim_search(sim, mode).code
     first, count = measure.sine_window(SINE_SETTLE, SINE_PERIOD)
     frequency = MODES[mode].bandwidth_hz
-    clock_drive(sim, period, count)
-    sim.run("sine", f"sine_mode{mode}", {"mode": mode, "trim_code": code, "clocks": count,
-                                         "frequency": frequency, "amplitude": SINE_AMPLITUDE})
-    time, waves = sim.table("sine.dat")
+    params = {"mode": mode, "trim_code": code, "frequency": frequency, "amplitude": SINE_AMPLITUDE}
+    ((time, waves),) = closed_loop(sim, "sine", f"sine_mode{mode}", params, period, count, ("sine.dat",))
     ready, bits = closed_loop_bits(sim, time, waves[:, 0], waves[:, 1], period, count)
     if ready >= measure.DECIMATION:
         raise BenchError("the supply took longer than one decimator output to come up")
