@@ -45,7 +45,17 @@ signoff: build extracted
 	$(SIGNOFF) run signoff/ocadel.toml || status=1; \
 	exit $$status
 
-check: build pytest signoff
+# The Python tests run beside the core's sign-off, whose DRC and LVS leave a core idle
+# on a two-core machine; their report follows the core's verdict.
+check: build extracted
+	@mkdir -p build
+	status=0; \
+	$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & tests=$$!; \
+	$(SIGNOFF) run signoff/core.toml || status=1; \
+	wait $$tests || status=1; \
+	cat build/pytest.log; \
+	$(SIGNOFF) run signoff/ocadel.toml || status=1; \
+	exit $$status
 
 # feedback pulses of each mode for the loop coefficient calculator
 pulses: build extracted

@@ -221,3 +221,36 @@ so and stands in ``signoff/pending``.
        length) must fail it.
      - ``tests/faults/rfast_leg_half_length.patch``: 9.6% at tt in the 40 kHz
        mode against 5 (``signoff sim`` on a patched copy).
+   * - 26
+     - The plan's own figures break its cost targets. 1.9 CPU seconds a clock over
+       about 2,900 clocks is 92 CPU minutes alone and about 156 under CI's load,
+       and new rows add closed-loop time if they get runs of their own.
+     - medium
+     - The closed-loop runs go on from the supply ramp's state at T/25, the trim
+       search solves with KLU, the quantizer deck takes fine steps only around its
+       two decisions, the stability deck solves 20 operating points where it
+       solved 28, psrr and noise converge by Newton from generated nodesets, and
+       the Python tests run beside the core's sign-off. New rows go on runs that
+       already exist or on short benches.
+     - The README's cost table, from the CI runs on two and eight cores;
+       ``cpu_budget`` in ``signoff/pending`` until both targets are met.
+   * - 27
+     - Every 'timestep too small' stop seen lies on the supply ramp, and each one
+       reruns a whole deck.
+     - medium
+     - The stops come where the SR latch and the flip-flop's master resolve from
+       mid-level as VDDA passes about 0.75 V, more often at larger steps or looser
+       tolerances. The ramp is now a run of its own at T/50, so a stop reruns
+       1.4 us at most, and the rest starts from its state. Looser tolerances after
+       the ramp stopped where the comparator resolves a small input at slow, so
+       the rest runs at the deck's tolerances with retries at T/26, T/50 and T/51.
+     - ``dc`` and ``sine`` runs; the retry column of the README's cost table;
+       design notes, "The closed-loop runs".
+   * - 28
+     - The sign-off barely fits a two-core machine: the clean-clone ``.ci/run`` of
+       4552918 under ``taskset -c 0,1`` took 118.0 minutes against CI's 120.
+     - high
+     - As row 26, with nothing that the sign-off signs dropped: every row, corner,
+       temperature end, mode, input, mismatch sample and fault is still run, on
+       the whole modulator in transistors with the extracted core.
+     - The two-core and eight-core CI runs in the README's cost section.

@@ -200,7 +200,7 @@ def closed_loop_bits(sim, time, bs, vddd, period, count):
 
 SEAM_US = 1.3
 RAMP_STEPS = (50, 51, 53)
-BODY_STEPS = (25, 26, 28)
+BODY_STEPS = (25, 26, 50, 51)
 
 
 def read_raw(path):
@@ -253,11 +253,11 @@ def closed_loop(sim, bench, tag, params, period, count, tables):
     """Run a closed-loop deck over `count` clocks as two runs, and return each table's (time, waves) joined.
 
     ngspice stops with 'timestep too small' where a latch resolves at low
-    supply, more often the larger its steps and tolerances, so the supply ramp
-    runs with RAMP_STEPS and the deck's tight tolerances. Its last point, a
-    quarter period after a rising edge, holds every net of the modulator, and
-    the second run starts from that state with BODY_STEPS and the deck's
-    looser tolerances. Each run keeps its own retries.
+    supply, more often at larger steps, so the supply ramp runs at the step
+    limits of RAMP_STEPS. Its last point, a quarter period after a rising
+    edge, holds every net of the modulator, and the second run starts from
+    that state at BODY_STEPS. Each run keeps its own retries, and the second
+    one falls back to T/50 after two stops.
     """
     seam = seam_clock(period)
     start = (seam + 0.25) * period

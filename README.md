@@ -155,6 +155,15 @@ extracted layout (`make extracted`), with its parallel fingers and MIM units
 merged. Measurements on waveforms are in `python/ocadel/measure.py` and have
 their own tests in `tests/python/`.
 
+A closed-loop run (`dc`, `sine`) is made as two ngspice runs of the same deck. The
+first covers the 1 us supply ramp at a T/50 step limit, up to a quarter period
+after rising clock edge 14 (edge 4 in the 10 kHz mode), and writes every net. The
+second holds the modulator's nets at those values by `.ic` and runs the rest at
+T/25, with the supplies at their final levels and the tone's phase carried on. The
+bench joins the two runs' waveforms. A run that stops with 'timestep too small' is
+made again on a finer grid (T/51 and T/53 on the ramp, T/26, T/50 and T/51 after
+it), and the bench's log says so.
+
 ### Real-number model
 
 `model/sdm.sv` is a real-number model of the loop for Icarus Verilog 13

@@ -723,3 +723,138 @@ stability 0 deg.
   point's plot, so ngspice stopped on `&total: no such variable` and signoff voided
   the run. The deck now switches back to the noise plot before it uses the total.
 - Stability with KLU and with shared sweeps in the second integrator, as above.
+
+### The closed-loop runs
+
+A `dc` run of 40 clocks at tt (vin +0.5, code 4, the deck of a `signoff sim` run cut
+to 40 clocks, ngspice's `rusage`) accepts 104 points a clock and rejects 549 in all,
+at 3.3 Newton iterations a point. Loading the devices takes 87% of the run and
+factoring 7%. In a `perf` profile the PSP model's evaluation takes 54% of the samples
+and its `pow`, `log` and `exp` calls most of a further 10%, while the rsil model
+takes 1.5%. Of the 104 points, 26 fall in the 2.4 ns after the rising clock edge and
+35 after the falling edge, where the comparator, the latch, the flip-flop and the
+DACs switch, and the rest sit at the T/50 step limit.
+
+#### Step control on 40 clocks
+
+Each trial below changes one deck option and is compared with the same deck at
+reltol 1e-4 and T/100. All kept the reference's 40 bits unless stated.
+
+| Trial | Iterations | Largest x2 error before the first differing bit |
+|---|---|---|
+| T/50 (the deck) | 15723 | 0.13 mV |
+| trtol 14 | -10% | 0.82 mV |
+| T/25 | -13% | 0.85 mV |
+| T/20, trtol 14 | -26% | 0.82 mV |
+| T/20, trtol 14, reltol 2e-3 | -38% | 0.62 mV, bits equal to clock 14 |
+| 1 ns clock edges, T/50 | +22% | 2.0 mV |
+| 0.05 ns clock edges, T/50 | +4% | 0.35 mV |
+| T/10, trtol 14 | stopped at 0.46 us | |
+
+#### Stops on the supply ramp
+
+The looser settings stop on the supply ramp. On a 12-clock `dc` deck at slow (vin
+-0.5, code 2), 20 runs with step limits from T/40 to T/59 stopped once at the deck's
+tolerances, 3 times with 1 TOhm shunts on every node, and 7 times with reltol 2e-3
+and trtol 14. With those tolerances and limits from T/16 to T/35, 11 of 20 stopped.
+Every stop lies between 0.49 and 0.78 us with "trouble with node vdda", and with KLU
+ngspice first reports a singular matrix. The nets at the stop show why: the SR latch
+and the flip-flop's master sit near mid-level while VDDA is low, and resolve as it
+passes about 0.75 V.
+
+The runner therefore makes two runs (`closed_loop`, `python/ocadel/harness.py`). The
+first runs the ramp at the deck's tolerances and T/50, up to a quarter period after
+rising edge 14 (edge 4 in the 10 kHz mode). It writes every net, and the second run
+holds the modulator's nets at those values by `.ic` and goes on from there, with the
+sources at their final levels, the clock shifted and the tone's phase carried on.
+KLU refuses an `.ic` on a net between series rsil segments, which has no diagonal
+entry, so the second run adds 1 TOhm shunts (`rshunt`). A stop in the first run
+reruns only the ramp.
+
+On 40 clocks at tt the two runs keep the reference's bits, and x2 at the joint moves
+by under 0.01 mV. A whole 320-clock run with T/50 in both runs gives the same figures
+as one run within the spread of the step limits (below).
+
+#### Tolerances after the ramp
+
+The second run alone, 25.75 clocks from the joint at tt, against the same run at
+reltol 1e-4 and T/100 (921 iterations a clock), with each clock's largest excursion of
+x2 compared:
+
+| Second run | Iterations a clock | x2 excursion error, mean and largest |
+|---|---|---|
+| T/50 | 422 | -0.27, 1.7 mV |
+| T/25 | 378 | -0.71, 4.5 mV |
+| T/16 | 363 | -1.36, 10.3 mV |
+| 30 fC charge floor, trtol 10, T/25 | 297 | -0.76, 4.5 mV |
+| reltol 2e-3, trtol 14, T/20 | 256 | -1.07, 4.4 mV |
+
+Two looser settings were run whole and dropped:
+
+- reltol 2e-3, trtol 14 and T/20 took 37% off a `dc` run at tt. Its bits left the
+  reference's after 60 clocks, where those of T/50 left after 151, and the run read
+  0.00000 FS and 0.2531 V against the reference's 0.00781 FS and 0.2431 V.
+- A 30 fC charge floor with trtol 10 and T/25 kept the reference's figures at tt
+  (0.00781 FS, 0.2427 V, 48 clocks) and its bits to clock 174. At slow both `dc`
+  runs stopped about 2 ns after a rising clock edge, where the comparator resolves
+  a small input, at every retry, and the bench failed. From the joint at slow, 10
+  runs of 1.5 us with different step limits stopped 7 times with these settings,
+  once with trtol 10 and T/25, and never at the deck's tolerances with T/25, T/16 or
+  T/45 to T/54.
+
+The second run takes T/25 at the deck's tolerances, with retries at T/26, then T/50
+and T/51. A stop after the ramp also happened in one run, not two, with a single run
+at T/50 (slow, vin +0.5, 8.8 us into the CI run of edc1e5e).
+
+#### The bit pattern at a DC input
+
+At a DC input the bitstream settles into a pattern that the time grid can change.
+The swing is the largest excursion in 256 clocks of it, so it moves with the pattern
+by a few millivolts. The `dc` runs below were all made on the same circuits (dc_mean,
+dc_swing, convert, power):
+
+| Run | tt, vin -0.5 | fast, vin +0.5 |
+|---|---|---|
+| one run at reltol 1e-4, T/100 | 0.00781, 0.2431, 48, 437.61 | see below |
+| one run at T/50 (CI run of 4552918) | 0.00781, 0.2431, 48, 437.13 | 0.00781, 0.2519, 47, 596.30 |
+| one run at T/51 | 0.00781, 0.2431, 48, 437.14 | 0.00781, 0.2525, 47, 596.31 |
+| one run at T/53 | 0.00781, 0.2446, 48, 437.15 | 0.00781, 0.2562, 47, 596.33 |
+| two runs, T/50 after the ramp | 0.00781, 0.2456, 48, 437.14 | 0.00781, 0.2519, 47, 596.31 |
+| two runs, T/20 and trtol 14 after the ramp | 0.00781, 0.2488, 48, 436.56 | |
+| two runs, T/25 after the ramp (the bench) | 0.00781, 0.2422, 48, 436.90 | 0.00781, 0.2593, 47, 595.78 |
+
+The tight reference at tt kept 65 ones in its window, as every run here did but the
+dropped reltol 2e-3 run (64). The bench's swing at fast, vin +0.5, lies 3 mV above
+the spread of the three single runs there, and the row's worst figure is now
+0.2593 V at that point, 2.9 mV above the 0.2564 V of the CI run of 4552918 (fast, vin
+-0.5), against a margin of 44 mV.
+
+#### Figures before and after
+
+Every row of `signoff/ocadel.toml` was run whole on 9f2e890 with these closed-loop
+runs and the plain decks above (`signoff run signoff/ocadel.toml -j 5`, SIGNOFF PASS,
+schematic blocks with the extracted core) and compared with the clean-clone CI run of
+4552918. The trim search now solves with KLU. Its ratios agree to the fifth digit and
+every trim figure is unchanged. The two copies of the impulse and agreement benches
+run at T/25. The figures that moved:
+
+| Row | Where | 4552918 | 9f2e890 |
+|---|---|---|---|
+| impulse | tt, 40 kHz mode | 2.137% | 2.105% |
+| impulse | slow, 10 and 40 kHz modes | 1.111%, 3.323% | 1.120%, 3.350% |
+| impulse | fast, 10 and 40 kHz modes (worst) | 7.025%, 1.824% | 7.027%, 1.852% |
+| dc_swing | tt, vin -0.5 and +0.5 | 0.2431, 0.2506 V | 0.2422, 0.2525 V |
+| dc_swing | slow, vin -0.5 and +0.5 | 0.2535, 0.2337 V | 0.2573, 0.2340 V |
+| dc_swing | fast, vin -0.5 and +0.5 (worst) | 0.2564, 0.2519 V | 0.2537, 0.2593 V |
+| convert | slow, vin +0.5 | 44 clocks | 43 clocks |
+| power | tt | 437.13 uW | 436.90 uW |
+| agreement | tt, 40 kHz mode | 1.255% | 1.294% |
+| agreement | fast, 40 kHz mode (worst) | 2.038% | 2.058% |
+| sndr_10k | slow | 80.849 dB | 80.478 dB |
+| sndr_40k | slow | 81.490 dB | 81.523 dB |
+
+dc_mean, the convert row's worst (50 clocks), convert_tt (0.00135 and 0.00519 FS),
+trim, noise and the other model figures are unchanged. The model's SNDR at slow moved
+because its parameters come from the search's segment, whose KLU waveforms differ in
+the last digits. The quantizer, stability, restart and psrr figures are in the
+subsections above.
