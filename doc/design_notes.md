@@ -815,7 +815,7 @@ dc_swing, convert, power):
 
 | Run | tt, vin -0.5 | fast, vin +0.5 |
 |---|---|---|
-| one run at reltol 1e-4, T/100 | 0.00781, 0.2431, 48, 437.61 | see below |
+| one run at reltol 1e-4, T/100 | 0.00781, 0.2431, 48, 437.61 | 0.00781, 0.2571, 47, 596.94 |
 | one run at T/50 (CI run of 4552918) | 0.00781, 0.2431, 48, 437.13 | 0.00781, 0.2519, 47, 596.30 |
 | one run at T/51 | 0.00781, 0.2431, 48, 437.14 | 0.00781, 0.2525, 47, 596.31 |
 | one run at T/53 | 0.00781, 0.2446, 48, 437.15 | 0.00781, 0.2562, 47, 596.33 |
@@ -824,10 +824,10 @@ dc_swing, convert, power):
 | two runs, T/25 after the ramp (the bench) | 0.00781, 0.2422, 48, 436.90 | 0.00781, 0.2593, 47, 595.78 |
 
 The tight reference at tt kept 65 ones in its window, as every run here did but the
-dropped reltol 2e-3 run (64). The bench's swing at fast, vin +0.5, lies 3 mV above
-the spread of the three single runs there, and the row's worst figure is now
-0.2593 V at that point, 2.9 mV above the 0.2564 V of the CI run of 4552918 (fast, vin
--0.5), against a margin of 44 mV.
+dropped reltol 2e-3 run (64). At fast, vin +0.5, the single runs at T/50 to T/53
+spread from 0.2519 to 0.2562 V, below the reference's 0.2571 V, and the bench reads
+0.2593 V, 2.2 mV from the reference. That run is now the row's worst, 2.9 mV above the
+0.2564 V of the CI run of 4552918 (fast, vin -0.5), against a margin of 44 mV.
 
 #### Figures before and after
 
