@@ -21,7 +21,7 @@ CCM vcm 0 100p
 VCMI1 vcm1 vcm dc 0 ac 0
 VCMI2 vcm2 vcm dc 0 ac 0
 
-* mode and trim pins, set again in the control block
+* mode and trim pins at the control block's first setting
 .param mode=1 code=0
 VMODE mode_src 0 {mode * vdd}
 RMODE mode_src mode 1k
@@ -72,24 +72,24 @@ L1N out1n sum1n 5e11
 L2P out2p sum2p 5e11
 L2N out2n sum2n 5e11
 
-* The inductors make each ota a follower. Start near common mode and with the
-* flip-flop at B = 1; the control block checks both.
-.nodeset v(sum1p)=0.6 v(sum1n)=0.6 v(out1p)=0.6 v(out1n)=0.6 v(drive1p)=0.6 v(drive1n)=0.6
-.nodeset v(sum2p)=0.6 v(sum2n)=0.6 v(out2p)=0.6 v(out2n)=0.6 v(drive2p)=0.6 v(drive2n)=0.6
-.nodeset v(xcore.xff.m1)=1.1 v(xcore.xff.m2)=0 v(xcore.xff.m3)=1.1
-
-* Pull the flip-flop's holding latch toward B = 1. Source stepping ignores the
-* nodesets and can end on the latch's metastable point (B at 0.2 of VDDA at slow,
-* 0 C, extracted core). Once the latch holds, neither pull carries current.
+* Pull both latches of the core toward B = 1 and Q = 1. Source stepping can otherwise
+* end on a latch's metastable point. The flip-flop's left B at 0.2 of VDDA at slow,
+* 0 C, and the SR latch's drew 14 uA more at tt. Once a latch holds, its pulls carry
+* no current.
 RHOLD1 vdda xcore.xff.m1 1meg
 RHOLD2 xcore.xff.m2 0 1meg
+RHOLD3 vdda xcore.xlat.qi 1meg
+RHOLD4 xcore.xlat.qb 0 1meg
 
-* Newton and gmin stepping fail on the beta multiplier, the DAC gate logic and the
-* follower loops and only cost time, so source stepping finds every point. The 1 TOhm
-* shunts keep the 10 kHz mode's idle resistor legs from a singular matrix (1 pA at
-* most, against microamps in every branch). Each ac keeps its operating point as a
-* plot, which the control block checks, so no separate op is run.
-.option noopiter gminsteps=0 rshunt=1e12 keepopinfo
+* Start Newton from the tt solution at the same mode and code (make nodeset), from
+* which it converges at tt, slow and fast. The inductors make each ota a follower, which also
+* has railed solutions, so the control block checks every point. Where Newton fails,
+* source stepping takes over: gmin stepping never converges here. The 1 TOhm shunts
+* keep the 10 kHz mode's idle resistor legs from a singular matrix (1 pA at most,
+* against microamps in every branch). Each ac keeps its operating point as a plot, so
+* no separate op is run.
+.include benches/stability_nodeset.spice
+.option gminsteps=0 rshunt=1e12 keepopinfo
 
 .control
 set num_threads=1
@@ -102,8 +102,8 @@ set worst_cm = 1000
 set broken = 0
 
 * Sweep mode and the extreme trim codes, where the feedback factor and load are
-* extreme. Every ac starts from a reset circuit, because source stepping from the
-* previous analysis's solution fails or stalls, and a reset also clears the ac drives.
+* extreme. A new mode or code needs a reset, and the deck is read at the first.
+set loaded = 1
 foreach setting 1.0 1.7 0.0 0.7
   let mode_value = floor($setting)
   let code = floor(($setting - mode_value) * 10 + 0.01)
@@ -111,6 +111,10 @@ foreach setting 1.0 1.7 0.0 0.7
   alterparam code = $&code
   set mode_now = "$&mode_value"
   set code_now = "$&code"
+  if $loaded = 0
+    reset
+  end
+  set loaded = 0
 
   foreach stage 1 2
     * Drive 0 is Tian's voltage pair and drive 1 his current pair at the ota outputs,
@@ -131,7 +135,10 @@ foreach setting 1.0 1.7 0.0 0.7
       set cmdrive = 2
     end
     foreach drive $drives
-      reset
+      * Clear the previous drive. Every ac finds its point afresh from the nodesets.
+      foreach source VI1P VI1N II1P II1N VI2P VI2N II2P II2N VCMI1 VCMI2
+        alter $source acmag = 0
+      end
       if $drive = 0
         alter VI{$stage}P acmag = 1
         alter VI{$stage}N acmag = 1
