@@ -200,28 +200,29 @@ foreach setting 1.0 1.7 0.0 0.7
         setplot $cmplot
       end
 
-      * phase margin at every falling unity crossing
+      * Find the phase margin at every falling unity crossing, all crossings at once on
+      * vectors, because a loop over the points costs more than the sweeps.
       let magnitude = mag(loopgain)
       let phase = cph(loopgain) * 180 / pi
       let f = frequency
-      let points = length(magnitude)
-      let k = 1
-      let margin = 1000
-      let crossing = 0
-      while k < points
-        if magnitude[k - 1] >= 1
-          if magnitude[k] < 1
-            let share = (magnitude[k - 1] - 1) / (magnitude[k - 1] - magnitude[k])
-            let here = 180 + phase[k - 1] + share * (phase[k] - phase[k - 1])
-            let here = here - 360 * floor((here + 180) / 360)
-            if here < margin
-              let margin = here
-              let crossing = real(f[k - 1]) + share * real(f[k] - f[k - 1])
-            end
-          end
-        end
-        let k = k + 1
-      end
+      let last = length(magnitude) - 1
+      let m0 = magnitude[0,last - 1]
+      let m1 = magnitude[1,last]
+      let p0 = phase[0,last - 1]
+      let p1 = phase[1,last]
+      let f0 = real(f[0,last - 1])
+      let f1 = real(f[1,last])
+      let falling = (m0 ge 1) * (m1 lt 1)
+      let share = falling * (m0 - 1) / (falling * (m0 - m1) + 1 - falling)
+      let here = 180 + p0 + share * (p1 - p0)
+      let here = here - 360 * floor((here + 180) / 360)
+      let here = falling * here + (1 - falling) * 1000
+      let margin = vecmin(here)
+
+      * frequency of the first crossing with the least margin
+      let index = vector(last)
+      let first = vecmin(index + last * (here ne margin))
+      let crossing = falling[first] * (f0[first] + share[first] * (f1[first] - f0[first]))
       let crossing_mhz = crossing / 1e6
       echo "mode $mode_now code $code_now int$stage $loop: pm $&margin deg at $&crossing_mhz MHz"
       if $kind = 0
@@ -241,20 +242,19 @@ foreach setting 1.0 1.7 0.0 0.7
     setplot $vplot
     let again = mag(gain)
     let f = frequency
-    let points = length(again)
+    let last = length(again) - 1
     let dc_db = 20 * log10(again[60])
-    let j = 1
+    let a0 = again[0,last - 1]
+    let a1 = again[1,last]
+    let f0 = real(f[0,last - 1])
+    let f1 = real(f[1,last])
+    let falling = (a0 ge 1) * (a1 lt 1)
+    let index = vector(last)
+    let first = vecmin(index + last * (1 - falling))
     let unity = 0
-    while j < points
-      if again[j - 1] >= 1
-        if again[j] < 1
-          if unity = 0
-            let share = (again[j - 1] - 1) / (again[j - 1] - again[j])
-            let unity = real(f[j - 1]) + share * real(f[j] - f[j - 1])
-          end
-        end
-      end
-      let j = j + 1
+    if first < last
+      let share = (a0[first] - 1) / (a0[first] - a1[first])
+      let unity = f0[first] + share * (f1[first] - f0[first])
     end
     let unity_mhz = unity / 1e6
     echo "mode $mode_now code $code_now int$stage ota: gain $&dc_db dB at 1 kHz, unity $&unity_mhz MHz"
