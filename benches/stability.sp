@@ -74,20 +74,20 @@ L2N out2n sum2n 5e11
 
 * Pull both latches of the core toward B = 1 and Q = 1. Source stepping can otherwise
 * end on a latch's metastable point. The flip-flop's left B at 0.2 of VDDA at slow,
-* 0 C, and the SR latch's drew 14 uA more at tt. Once a latch holds, its pulls carry
-* no current.
+* 0 C, and the SR latch's drew 83 uA more than a held latch at tt. Once a latch
+* holds, its pulls carry no current.
 RHOLD1 vdda xcore.xff.m1 1meg
 RHOLD2 xcore.xff.m2 0 1meg
 RHOLD3 vdda xcore.xlat.qi 1meg
 RHOLD4 xcore.xlat.qb 0 1meg
 
 * Start Newton from the tt solution at the same mode and code (make nodeset), from
-* which it converges at tt, slow and fast. The inductors make each ota a follower, which also
-* has railed solutions, so the control block checks every point. Where Newton fails,
-* source stepping takes over: gmin stepping never converges here. The 1 TOhm shunts
-* keep the 10 kHz mode's idle resistor legs from a singular matrix (1 pA at most,
-* against microamps in every branch). Each ac keeps its operating point as a plot, so
-* no separate op is run.
+* which it converges at tt, slow and fast. The inductors make each ota a follower,
+* which also has railed solutions, so the control block checks every point. Where
+* Newton fails, source stepping takes over, because gmin stepping never converges
+* here. The 1 TOhm shunts keep the 10 kHz mode's idle resistor legs from a singular
+* matrix (1 pA at most, against microamps in every branch). Each ac keeps its
+* operating point as a plot, so no separate op is run.
 .include benches/stability_nodeset.spice
 .option gminsteps=0 rshunt=1e12 keepopinfo
 
