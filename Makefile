@@ -54,11 +54,12 @@ pulses: build extracted
 	    1=build/signoff/ocadel-design.sim.pulses/spec/pulses/tt/pulses_mode1.csv \
 	    0=build/signoff/ocadel-design.sim.pulses/spec/pulses/tt/pulses_mode0.csv
 
-# operating-point guesses of the noise, psrr and stability decks, after a change to
-# the front end or the core's layout
+# operating-point guesses of the noise, psrr, stability and restart decks, after a
+# change to the front end or the core's layout
 nodeset: build extracted
 	$(SIGNOFF) sim benches/design.toml nodeset --corner tt
 	$(SIGNOFF) sim benches/design.toml stability_nodeset --corner tt
+	$(SIGNOFF) sim benches/design.toml restart_nodeset --corner tt
 
 # each block's shortest bench and the impulse bench at the crossing corners, outside CI;
 # the document is written even when a run fails, and the target then fails

@@ -76,6 +76,12 @@ CBS bs 0 100f
 * both integrators' outputs at the start level, the flip-flop at B = 1
 .ic v(x1p)={start} v(x1n)={start} v(x2p)={start} v(x2n)={start}
 .ic v(xcore.xff.m1)={vdd} v(xcore.xff.m2)=0 v(xcore.xff.m3)={vdd}
+
+* Start Newton from the tt solution at the same start level (make nodeset). Without
+* these guesses Newton and gmin stepping failed at the first point and source
+* stepping took most of the run. Both remain the fallback.
+.include benches/restart_nodeset.spice
+
 * KLU and reltol 1e-3 take two thirds off the run, and a 20 ns step limit a quarter of
 * what is left. The figure is judged at 10 mV on the 5 ns grid of linearize.
 .option method=gear reltol=1e-3 klu
