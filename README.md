@@ -105,7 +105,7 @@ While you design, run one bench at one corner:
 ```
 signoff sim signoff/ocadel.toml trim --corner tt
 make pulses   # feedback pulses of both modes and the calculator's element values
-make nodeset  # operating-point guesses of the noise and psrr decks, after a front-end change
+make nodeset  # operating-point guesses of the noise, psrr, stability and restart decks, after a block or layout change
 make layout   # the drawn core, build/gds/core.gds
 make crossings mismatch   # the corners beyond the locked three, and mismatch (doc/crossings.md)
 make decimator flow       # the decimator's Icarus bench and its OpenROAD flow, outside the sign-off

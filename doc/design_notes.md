@@ -193,8 +193,9 @@ follows the trim code.
   and the common-mode margin rose from 50 to 64 degrees at fast, 0 C. Moving the
   pole-setting mirrors to 2 um length instead (8 um2 diodes) cut the spread only to
   3.8 mV and dropped the common-mode margin to 36 degrees at fast.
-- **Operating point of the stability deck.** Source stepping alone finds the point.
-  In the 10 kHz mode the idle 40 kHz resistor legs float between off switches and
+- **Operating point of the stability deck.** Newton starts from generated guesses,
+  with source stepping as its fallback (see Simulation cost). Before that, source
+  stepping alone found the point. In the 10 kHz mode the idle 40 kHz resistor legs float between off switches and
   the matrix went singular, so the deck adds 1 TOhm shunts (`rshunt`), at most 1 pA
   a node. At tt, 85 C with the schematic core, mode 0 and code 7, source stepping
   still fails and ngspice's transient fallback finds the point. Fixed 40 or 100
@@ -207,7 +208,8 @@ follows the trim code.
   stability deck's operating point left B at 0.2 of VDDA, because source stepping
   ignores the nodesets and the held latch of the retiming flip-flop has a
   metastable solution. The deck's B check caught it. Two 1 MOhm pulls on the latch
-  nodes now set B = 1, and they carry no current once the latch holds.
+  nodes now set B = 1, and they carry no current once the latch holds. The SR latch
+  has two such pulls too, because source stepping left it metastable at tt.
 - **Miller capacitor and nulling resistor.** 2.9 pF puts int1's crossover at 13 MHz at
   code 4, and 4.2 kOhm puts the zero near the second pole at codes 0 and 7. Because
   the bias follows the code, the differential margin stays between 66.6 and 75.9
@@ -723,3 +725,118 @@ stability 0 deg.
   point's plot, so ngspice stopped on `&total: no such variable` and signoff voided
   the run. The deck now switches back to the noise plot before it uses the total.
 - Stability with KLU and with shared sweeps in the second integrator, as above.
+
+### Operating points of the stability deck
+
+The stability deck's 20 sweeps each found their operating point by source stepping
+from a reset circuit, which took about 0.9 s of CPU a point, and each reset read the
+deck again for another 1.2 s. `scripts/integrator_nodeset.py` now solves the deck at
+tt without mismatch for each mode at codes 0 and 7 by source stepping, checks B and
+both output common modes, and writes every node's voltage to
+`benches/stability_nodeset.spice`. Where the four settings differ by over 1 mV, a
+node's guess is a choice on the deck's `mode` and `code` parameters. `make nodeset`
+runs it as the design bench `stability_nodeset`, and the script fails unless Newton
+converges from the written guesses at all four settings. Two kinds of node are left
+out. The inner nodes of the extracted core's devices are renumbered by signoff, so
+their names are not stable. The joints between rsil segments get no diagonal entry
+from the r3_cmc model, so in a deck run with KLU (restart) ngspice stops with 'out
+of memory' on a nodeset there. Newton needs no guess on them. The file is one `.nodeset` card, because
+ngspice skips a missing node but stops on a card that names no node that it knows,
+which can happen after a change to the core's layout.
+
+The deck now tries Newton from these guesses before source stepping, which remains
+the fallback. Each ac finds its point afresh from the guesses, so the deck is reset
+only when the mode or code changes (three resets, where it had 20) and clears the
+previous drive with `alter`. Two 1 MOhm pulls now also hold the core's SR latch at
+Q = 1. Source stepping had left it on its metastable point at tt, drawing 83 uA
+more (562.8 against 479.5 uA at tt, 0 C, mode 1, code 0), and Newton from guesses of
+that point stayed there at slow, 0 C, where source stepping had left it held. The
+crossings of each sweep are now found on whole vectors instead of in a loop over the
+181 points, and every printed margin, crossing, gain and unity frequency is the same
+to the last digit.
+
+At tt, slow and fast and both temperature ends, every one of the 20 points of each
+run converged by Newton with no source stepping and no transient fallback, and
+every point held B at 1 and both output common modes within 10 mV of VCM. In a
+copy without guesses and without the SR latch pulls, every point fell back to source
+stepping, also with no reset between the sweeps of a setting, and the margins agreed
+with the deck of 4c115bf within 0.0001 deg (tt, slow and fast at 0 C).
+
+The figures below come from `taskset -c 5,6,7 signoff sim signoff/ocadel.toml
+stability --corner C`, schematic blocks with the extracted core, before (4c115bf)
+and after (42ca0a0). CPU is that of copies of the run folders, each run on one core
+of 5 to 7 under `/usr/bin/time`.
+
+| Corner | ota_pm before, after (deg) | cmfb_pm before, after (deg) | CPU before, after (s) |
+|---|---|---|---|
+| tt, 0 C | 69.4614, 69.4622 | 70.9734, 70.9727 | 44.1, 9.4 |
+| tt, 85 C | 73.7220, 73.7220 | 71.5818, 71.5818 | 38.9, 9.9 |
+| slow, 0 C | 70.5500, 70.5506 | 77.3202, 77.3204 | 42.7, 10.7 |
+| slow, 85 C | 75.8252, 75.8252 | 77.9916, 77.9916 | 39.3, 9.9 |
+| fast, 0 C (worst of both rows) | 66.5195, 66.5212 | 64.0254, 64.0236 | 45.0, 9.7 |
+| fast, 85 C | 69.9781, 69.9798 | 64.8826, 64.8807 | 37.7, 10.9 |
+
+The six runs of a sign-off take 1.0 CPU minutes, where they took 4.1. The guesses
+with three resets alone gave 17.2 s a run, and the vector search took the rest. No
+margin moved by more than 0.002 deg, against 0.65 deg, a tenth of the ota_pm row's
+margin at fast, 0 C.
+
+At four of the five crossing corners (`scripts/crossings.py run --bench stability`)
+Newton converged at every point too, within 0.01 deg of `doc/crossings.md`. At
+ss_bcs_cold it failed at all 20, and source stepping, which then starts from the
+guesses, needed ngspice's transient fallback at mode 1, code 7 (the first
+integrator's voltage drive, B at 0.999997 of VDDA). That run gave 61.29 and
+66.59 deg, against 61.21 and 66.59 in `doc/crossings.md` and 62.64 and 66.63 from
+the deck of 4c115bf at that corner. The point there depends on the path that finds
+it (508 or 520 uA from VDDA in mode 1, code 0) and has not been traced.
+
+### Operating points of the restart deck
+
+The restart deck's first operating point failed Newton and both gmin steppings and
+took source stepping (about 1400 iterations), and the other four took dynamic gmin
+stepping. The same script now writes `benches/restart_nodeset.spice` from the deck
+at tt for the outputs held at common mode, at 0 V and at VDDA, with a choice on the
+`start` parameter, and leaves out the held outputs and flip-flop nodes of the `.ic`
+lines (`make nodeset`, design bench `restart_nodeset`). The deck runs with KLU, which
+is where a nodeset on a joint between rsil segments stopped ngspice. Newton converges
+from the guesses at all five points at tt, slow and fast, except two points at
+fast, 85 C, where dynamic gmin stepping takes over and converges. Every settle time
+of every run is the same as before, and the drifts at rest agree within
+0.0005 mV/us.
+
+| Corner | settle_us before, after | CPU before, after (s) |
+|---|---|---|
+| tt, 0 C and 85 C | 0.105, 0.105 and 0.115, 0.115 | 21.0, 11.8 and 18.4, 12.5 |
+| slow, 0 C and 85 C (worst) | 0.10, 0.10 and 0.12, 0.12 | 20.9, 12.4 and 17.1, 11.1 |
+| fast, 0 C and 85 C | 0.09, 0.09 and 0.095, 0.095 | 20.1, 13.2 and 17.7, 14.4 |
+
+The figures come from `taskset -c 5,6,7 signoff sim signoff/ocadel.toml restart
+--corner C` (schematic blocks, extracted core) before (4c115bf) and after (a730f55,
+the deck that 3362cbf restored), and the CPU from copies of the run folders as above. The six runs of a sign-off take
+1.3 CPU minutes, where they took 1.9. The deck of a730f55 was also run at the five
+crossing corners, with the crossing's header in front of it. Newton converged at
+every point of slow_hot, fast_cold, fast_hot_low and ff_wcs_hot, and every settle
+time matched the deck of 4c115bf at the same corner (0.14, 0.085, 0.085 and
+0.085 us). `doc/crossings.md` still holds the figures of c2c32e3, from before the
+20 ns step limit. At ss_bcs_cold Newton failed at all five points and dynamic gmin stepping
+found each of them, as it does without guesses, and the figure stayed at 0.115 us.
+
+#### The balance levels
+
+The trial of the guesses found a fault in the deck's balance, which is open. The
+levels are `.csparam` vectors, and a reset evaluates them again from the
+parameters. After the second, nudged pass `level1` and `level2` therefore hold the
+nudged inputs, and the correction lands 1 mV past the level that nulls the drift.
+The rest runs of the deck of 4c115bf drift by 8.1 and 11.0 mV/us at tt, 0 C, more
+than the 3.5 and 5.7 mV/us before the correction, and by 5.0 to 14.4 mV/us over the
+locked corners (rest run between 300 and 600 ns, copies of the run folders). The
+level moves quoted under "The restart deck's balance at ss_bcs_cold" include that
+1 mV.
+
+A version that set the inputs of the three runs from common mode with `alter`,
+without a reset, nulled the drift to within 0.01 mV/us at every locked corner and
+took about 3 s more off a run. Its figure moved only at slow, 0 C (0.105 against
+0.10 us). At ss_bcs_cold it failed the row (settle_us 1000) with or without the
+guesses. With them the run from the low rail stopped on 'timestep too small' and the
+other railed run ended 76 and 82 mV from rest, and without them one point took the
+transient fallback. It was not committed.
