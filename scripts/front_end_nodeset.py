@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from ocadel.harness import BenchError, deck_netlist  # noqa: E402
+
 SOURCE = ROOT / "benches/psrr.sp"
 TARGET = ROOT / "benches/front_end_nodeset.spice"
 INCLUDE = ".include benches/front_end_nodeset.spice"
@@ -41,16 +44,10 @@ def fail(message):
 
 def deck_body():
     """The psrr deck's netlist without its control block and without the nodeset file."""
-    lines = SOURCE.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".control"):
-            break
-        if line.strip() != INCLUDE:
-            body.append(line)
-    if len(body) == len(lines) - 1:
-        fail(f"{SOURCE} has no control block")
-    return body
+    try:
+        return deck_netlist(SOURCE, INCLUDE)
+    except BenchError as error:
+        fail(str(error))
 
 
 def main():

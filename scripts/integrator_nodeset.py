@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from ocadel.harness import flat_cells, flat_nodes  # noqa: E402
+from ocadel.harness import BenchError, deck_netlist, flat_cells, flat_nodes  # noqa: E402
 
 # Each deck's settings, solved once each, and the choice among them that the written
 # guesses make from the deck's own parameters.
@@ -43,15 +43,10 @@ def fail(message):
 
 def deck_body(source, include, netlist):
     """The deck's netlist without its control block and without its own nodeset file."""
-    lines = source.read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.startswith(".control"):
-            break
-        if line.strip() != include:
-            body.append(line)
-    if len(body) == len(lines) - 1:
-        fail(f"{source} has no control block")
+    try:
+        body = deck_netlist(source, include)
+    except BenchError as error:
+        fail(str(error))
     return flat_nodes("\n".join(body), flat_cells(netlist))
 
 

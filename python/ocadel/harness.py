@@ -149,6 +149,18 @@ def flat_nodes(text, flat, instances=None):
     return text
 
 
+def deck_netlist(source, leave_out):
+    """The lines of a deck between its title and its control block, without the line `leave_out`."""
+    lines = Path(source).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.startswith(".control"):
+            return body
+        if line.strip() != leave_out:
+            body.append(line)
+    raise BenchError(f"{Path(source).name} has no control block")
+
+
 def clock_drive(sim, period, count, start_high=False, offset=0.0):
     """Write the clock as explicit PWL points: rising edges at n T + offset, falling at n T + T/2 + offset.
 

@@ -3,7 +3,7 @@ import types
 import numpy as np
 import pytest
 
-from ocadel.harness import BenchError, clock_drive, read_raw, seam_clock, seam_state
+from ocadel.harness import BenchError, clock_drive, deck_netlist, read_raw, seam_clock, seam_state
 
 PERIOD = 97.65625e-9
 
@@ -77,3 +77,12 @@ def test_clock_rises_on_whole_periods(tmp_path):
 def test_seam_lies_after_the_supply_ramp_in_both_modes():
     assert seam_clock(PERIOD) == 14
     assert seam_clock(4 * PERIOD) == 4
+
+
+def test_deck_netlist_stops_at_the_control_block_and_drops_one_line(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nR1 a 0 1k\n.include guesses.spice\nC1 a 0 1p\n.control\nop\n.endc\n.end\n")
+    assert deck_netlist(deck, ".include guesses.spice") == ["R1 a 0 1k", "C1 a 0 1p"]
+    deck.write_text("title\nR1 a 0 1k\n.end\n")
+    with pytest.raises(BenchError):
+        deck_netlist(deck, ".include guesses.spice")
