@@ -2,6 +2,7 @@
 """Cost table of sign-off runs, for the README."""
 import argparse
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,17 +33,31 @@ class TableError(RuntimeError):
     """A run folder that is missing or can't be read."""
 
 
-def run_seconds(folder):
-    """Wall time of one run: from its command file to the last file it wrote.
+def born(path):
+    """When the file was made, in seconds, from the file system's birth time."""
+    result = subprocess.run(["stat", "-c", "%.9W", str(path)], capture_output=True, text=True)
+    try:
+        seconds = float(result.stdout)
+    except ValueError:
+        seconds = 0.0
+    if result.returncode or seconds <= 0:
+        raise TableError(f"the file system gives no birth time for {path}")
+    return seconds
 
-    signoff runs one single-threaded ngspice a core, so this stands for its CPU time.
+
+def run_seconds(folder):
+    """Wall time of one run: from the birth of its log to the last file that it wrote.
+
+    signoff writes a run's deck and command file when it queues the run, and
+    opens its log (command.log or run.log) when a core takes it. One
+    single-threaded ngspice runs a core, so this stands for its CPU time.
     """
-    starts = sorted(folder.glob("*.log.cmd"))
-    if not starts:
-        raise TableError(f"{folder} has no command file")
-    first = min(path.stat().st_mtime for path in starts)
+    logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
+    if not logs:
+        raise TableError(f"{folder} has no log")
+    start = born(logs[0])
     last = max(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())
-    return last - first
+    return max(0.0, last - start)
 
 
 def events(folder, pattern):
