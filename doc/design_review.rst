@@ -232,8 +232,8 @@ so and stands in ``signoff/pending``.
        solved 28, psrr and noise converge by Newton from generated nodesets, and
        the Python tests run beside the core's sign-off. New rows go on runs that
        already exist or on short benches.
-     - The README's cost table, from the CI runs on two and eight cores;
-       ``cpu_budget`` in ``signoff/pending`` until both targets are met.
+     - The README's cost table, from the CI runs of 4fae6a7: 78.8 CPU minutes
+       in the runs on two cores and 84.3 on eight, 7.9 at most a run.
    * - 27
      - Every 'timestep too small' stop seen lies on the supply ramp, and each one
        reruns a whole deck.
@@ -253,4 +253,5 @@ so and stands in ``signoff/pending``.
      - As row 26, with nothing that the sign-off signs dropped: every row, corner,
        temperature end, mode, input, mismatch sample and fault is still run, on
        the whole modulator in transistors with the extracted core.
-     - The two-core and eight-core CI runs in the README's cost section.
+     - CI runs of 4fae6a7 on clean clones: 42.5 minutes under ``taskset -c
+       0,1`` and 13.9 on eight cores, both SIGNOFF PASS (README cost section).

@@ -33,46 +33,46 @@ gives the code for each corner.
 ## Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone of
-commit 7ba8b97 (2026-12-21), at the three locked corners (tt: 1.2 V, 27 C; slow:
-ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The blocks
-are simulated from their SPICE netlists and the core (quantizer, retiming
-flip-flop and fast DAC) from its extracted layout. The model rows simulate the
-real-number model with the parameters that the same run measured on those blocks
-at each corner. The run ended SIGNOFF PASS for both configurations, and the CI run
-of edc1e5e gave the same figures. `doc/datasheet.md` gives the same run's table
-with its typical column.
+commit 4fae6a7 on eight cores (2026-12-21), at the three locked corners (tt:
+1.2 V, 27 C; slow: ss, 1.08 V, 0 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs
+passives). The blocks are simulated from their SPICE netlists and the core
+(quantizer, retiming flip-flop and fast DAC) from its extracted layout. The model
+rows simulate the real-number model with the parameters that the same run measured
+on those blocks at each corner. The run ended SIGNOFF PASS for both
+configurations, and the CI run of the same commit on two cores gave the same
+figures. `doc/datasheet.md` gives the same run's table with its typical column.
 
 | Row | Limit | Measured, worst | Where | Simulated on | Status |
 |---|---|---|---|---|---|
 | impulse, samples 1 to 8 | at most 10% | 7.03% | fast, 10 kHz mode | transistors | met |
 | dc_mean | at most 0.02 FS | 0.0156 FS | slow, -0.5 FS | transistors | met |
-| dc_swing | at most 0.3 V | 0.256 V | fast, -0.5 FS | transistors | met, 15% margin |
+| dc_swing | at most 0.3 V | 0.259 V | fast, +0.5 FS | transistors | met, 14% margin |
 | convert, clocks from supply ramp | at most 64 | 50 | slow, -0.5 FS | transistors | met |
 | convert_tt, -6 dBFS tone | at most 0.02 FS | 0.0052 FS | tt, 40 kHz mode | transistors | met |
 | psrr, worst of 20 samples | at least 50 dB | 54.6 dB | slow | schematic | met |
 | noise, 1 Hz to 40 kHz | at most 15 uVrms | 14.3 uVrms | slow, 85 C | schematic, .noise | met |
-| quantizer, 1 mV | at most 5 ns | 4.27 ns | slow, 0 C | extracted core | met |
+| quantizer, 1 mV | at most 5 ns | 4.30 ns | slow, 0 C | extracted core | met |
 | power, 40 kHz mode | at most 500 uW | 437 uW | tt | transistors | met |
 | ota_pm | at least 60 deg | 66.5 deg | fast, 0 C | schematic, extracted core | met |
 | cmfb_pm | at least 45 deg | 64.0 deg | fast, 0 C | schematic, extracted core | met |
 | startup | at most 10 us | 0 us | every corner, both ramps | schematic | met |
 | sndr_10k, -6 dBFS tone | at least 72 dB | 79.6 dB | fast | model | met, and the 76 dB stretch row |
 | sndr_40k, -6 dBFS tone | at least 72 dB | 80.4 dB | fast | model | met |
-| agreement, model against transistors | at most 5% | 2.04% | fast, 40 kHz mode | model, transistors | met |
+| agreement, model against transistors | at most 5% | 2.06% | fast, 40 kHz mode | model, transistors | met |
 | decimator | 0 mismatches | 0 | | RTL, Icarus | met |
 | reset | 0 unknown outputs | 0 | | RTL, Icarus | met |
 | route | 0 violations | 0 | | routed layout | met |
 | setup_slack, 5% derate | at least 0 ns | 7.02 ns | slow Liberty | routed layout | met |
 | hold_slack, 5% derate | at least 0 ns | 0.158 ns | fast Liberty | routed layout | met |
-| restart (project row) | at most 2 us | 0.12 us | slow | transistors | met |
+| restart (project row) | at most 2 us | 0.12 us | slow, 85 C | transistors | met |
 | trim (project row) | at most 4.8% | 4.70% | slow, 85 C, 10 kHz mode | transistors | met |
 | decoder (project row) | 0 lines | 0 | every corner | schematic | met |
 
 Transistors means the schematic blocks with the extracted core. The impulse errors
-of the other runs are 6.53% (tt, 10 kHz), 3.32% (slow, 40 kHz), 2.14% (tt, 40 kHz),
-1.82% (fast, 40 kHz) and 1.11% (slow, 10 kHz). The model's SNDR is 80.4 to 81.5 dB
-in the 40 kHz mode and 79.6 to 80.8 dB in the 10 kHz mode over the three corners,
-and its impulse samples agree with the transistors' within 1.17 to 2.04%. The four
+of the other runs are 6.53% (tt, 10 kHz), 3.35% (slow, 40 kHz), 2.11% (tt, 40 kHz),
+1.85% (fast, 40 kHz) and 1.12% (slow, 10 kHz). The model's SNDR is 80.4 to 81.5 dB
+in the 40 kHz mode and 79.6 to 80.5 dB in the 10 kHz mode over the three corners,
+and its impulse samples agree with the transistors' within 1.19 to 2.06%. The four
 planted faults (`tests/faults/`) were all caught. `signoff/pending` lists what is
 not met. The corners beyond the locked three and the mismatch runs are in
 `doc/crossings.md`.
@@ -286,41 +286,65 @@ with `make flow`.
 
 ### Simulation cost
 
-The table is written by `scripts/cpu_table.py` from the CI run of edc1e5e, in which
-nothing else ran on the machine. Each run is one single-threaded ngspice, eight at
-a time on eight cores, so its wall time stands for its CPU time; the flow's is wall
-time on its threads.
+The sign-off spends its time in the transients of the whole modulator. A `dc`
+clock at tt accepts about 104 time points at a T/50 step limit, at 3.3 Newton
+iterations a point, and 87% of the CPU goes into the device models: 475 sg13_lv
+instances (PSP 103 through OSDI, 162 of them in the extracted core) and 108 rsil
+segments. The points gather in the 2.4 ns after each clock edge, where the
+comparator, the latch, the flip-flop and both DACs switch, so the T/25 limit after
+the supply ramp takes only about 10% off (`doc/design_notes.md`, "The closed-loop
+runs"). `dc` and `sine` are 60% of the CPU.
 
-| Bench | Runs | Clocks a run | CPU minutes | Longest run, minutes |
-|---|---|---|---|---|
-| agreement | 6 | search, .noise, 2 copies x 12, model | 16.4 | 3.0 |
-| dc | 6 | search + 320 | 110.5 | 22.5 |
-| decimator | 1 | Icarus | 0.1 | 0.1 |
-| decoder | 3 | 8 codes | 0.2 | 0.1 |
-| flow | 1 | OpenROAD on 4 threads, wall time | 5.5 | 5.5 |
-| impulse | 6 | search, start point, 2 copies x 12 | 18.8 | 3.4 |
-| model | 3 | 2 searches, 2 .noise, 2 x (512 + 2^15) in the model | 7.5 | 2.9 |
-| noise | 6 | .noise | 0.6 | 0.2 |
-| psrr | 60 | ac | 7.0 | 0.2 |
-| quantizer | 6 | 16 | 8.9 | 1.8 |
-| restart | 6 | 2.5 us | 8.2 | 1.6 |
-| sine | 2 | search + 384 | 44.9 | 23.1 |
-| stability | 6 | ac | 13.4 | 2.5 |
-| startup | 12 | ramp | 0.2 | 0.0 |
-| trim | 6 | 2 searches | 8.3 | 1.7 |
-| all | | | 250.5 | |
+The table is written by `scripts/cpu_table.py` from two `.ci/run` runs of 4fae6a7 on
+clean clones with an empty HOME, one under `taskset -c 0,1` on an otherwise idle
+machine and one on all eight cores. A run's minutes count from the birth of its log
+to its last file, with one single-threaded ngspice a core, so they stand for its CPU
+minutes alone (two cores) and under CI's load (eight cores). The flow's are wall
+minutes on its four threads. Searches count the trim searches, and retries the runs
+made again after 'timestep too small'. Rows with a prefix belong to the core's
+configuration and to the planted faults.
 
-That run took 250 CPU minutes in its benches, 474 s more in the three planted
-faults, and 46 minutes in all, against the budget of 120 CPU minutes and the aim of
-30 minutes, so it is listed in `signoff/pending`. The machine is slower than the
-one of the earlier table (CI run of 0d3a74b, 114 CPU minutes, 27 minutes in all): a
-dc run took 8.4 minutes on average there and 18.4 here. One dc run (slow, +0.5 FS)
-stops on 'timestep too small' after 8.8 us and one sine run (10 kHz mode) after
-0.57 us, and both run again with a finer step limit. dc and sine are most of the
-cost, and neither was made cheaper in this work. A CI run of ac0f9f0, which shared
-the machine with the mismatch runs of `make mismatch`, had five dc and sine runs
-pass signoff's 30-minute time-out and ended SIGNOFF ERROR, so those two benches now
-have 60 minutes (`minutes` in `signoff/ocadel.toml`).
+| Bench | Runs | Clocks a run | Trim searches | CPU minutes, two cores | Longest run, two cores | Retries, two cores | CPU minutes, eight cores | Longest run, eight cores | Retries, eight cores |
+|---|---|---|---|---|---|---|---|---|---|
+| agreement | 6 | search, .noise, 2 copies x 12, model | 6 | 5.2 | 1.0 | 0 | 6.1 | 1.1 | 0 |
+| dc | 6 | search, ramp 14, then 306 | 6 | 32.8 | 6.3 | 1 | 35.3 | 6.7 | 1 |
+| decimator | 1 | Icarus | 0 | 0.0 | 0.0 | 0 | 0.0 | 0.0 | 0 |
+| decoder | 3 | 8 codes | 0 | 0.0 | 0.0 | 0 | 0.1 | 0.0 | 0 |
+| flow | 1 | OpenROAD on 4 threads | 0 | 3.1 | 3.1 | 0 | 2.2 | 2.2 | 0 |
+| impulse | 6 | search, start point, 2 copies x 12 | 6 | 6.6 | 1.2 | 0 | 7.4 | 1.3 | 0 |
+| model | 3 | 2 searches, 2 .noise, 2 x (512 + 2^15) in the model | 6 | 2.2 | 0.8 | 0 | 2.4 | 0.9 | 0 |
+| noise | 6 | .noise | 0 | 0.1 | 0.0 | 0 | 0.1 | 0.0 | 0 |
+| psrr | 60 | ac | 0 | 1.3 | 0.0 | 0 | 1.5 | 0.0 | 0 |
+| quantizer | 6 | 9.5 | 0 | 1.4 | 0.3 | 0 | 1.4 | 0.3 | 0 |
+| restart | 6 | 2 x 0.6 us, 3 x 2.5 us | 0 | 1.2 | 0.2 | 0 | 1.5 | 0.3 | 0 |
+| sine | 2 | search, ramp 14 or 4, then 370 or 380 | 2 | 13.4 | 7.0 | 1 | 14.9 | 7.9 | 1 |
+| stability | 6 | ac | 0 | 1.0 | 0.2 | 0 | 1.0 | 0.2 | 0 |
+| startup | 12 | ramp | 0 | 0.1 | 0.0 | 0 | 0.1 | 0.0 | 0 |
+| trim | 6 | 2 searches | 12 | 2.3 | 0.6 | 0 | 2.4 | 0.5 | 0 |
+| core: quantizer | 6 | 9.5 | 0 | 2.6 | 0.6 | 0 | 2.5 | 0.5 | 0 |
+| fault rfast_leg_half_length: agreement | 6 | search, .noise, 2 copies x 12, model | 6 | 5.2 | 0.9 | 0 | 5.3 | 1.0 | 0 |
+| fault sinc3_saturation_dropped: decimator | 1 | Icarus | 0 | 0.0 | 0.0 | 0 | 0.0 | 0.0 | 0 |
+| fault startup_left_on: startup | 12 | ramp | 0 | 0.1 | 0.0 | 0 | 0.1 | 0.0 | 0 |
+| all | | | | 78.8 | | | 84.3 | | |
+
+| Stage | Two cores | Eight cores |
+|---|---|---|
+| core's configuration, with the Python tests beside it | 2.2 minutes | 0.7 minutes |
+| the modulator's rows | 35.5 minutes | 10.4 minutes |
+| the modulator's planted faults | 5.3 minutes | 2.8 minutes |
+| `.ci/run` in all | 42.5 minutes | 13.9 minutes |
+
+The stage times are signoff's own. Both runs ended SIGNOFF PASS for both
+configurations with the same figures. A planted fault gets the cores divided by the
+number of faults, so on two cores the six `agreement` runs of the Rfast fault run one
+after another. Every retry was at the supply ramp of the 10 kHz `sine` run, or after
+the ramp of the `dc` run at slow, vin +0.5 (6.2 us), which passed at T/26.
+
+Before this cost work, the CI run of 4552918 took 54.9 minutes under `taskset -c
+0,1`, beside a run of 932e549 on cores 2 and 3 that took 41.8 minutes (the same
+simulated files as 4fae6a7): 100.6 and 78.8 CPU minutes in their runs. The review
+of 4552918 had measured 118.0 minutes on two cores and 30.3 on eight on a slower
+machine.
 
 ## Documents
 

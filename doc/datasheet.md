@@ -83,14 +83,14 @@ trim.
 At the three corners of the performance table the codes are 4 at tt and 27 C
 (residual 1.70% in the 40 kHz mode, 3.23% in the 10 kHz mode), 2 at slow and 0 C,
 and 5 at fast and 85 C, the same in both modes. These come from the `trim` bench and
-the searches of the other trimmed benches in the CI run of 7ba8b97. The search
+the searches of the other trimmed benches in the CI run of 4fae6a7. The search
 itself is a measurement on the two integrators, so a production test can run the
 same steps on silicon. The codes at the corners beyond these three are in
 `doc/crossings.md`.
 
 ## Performance
 
-Every figure below comes from one sign-off run on a clean clone, the CI run of commit 7ba8b97 (2026-12-21), which ended SIGNOFF PASS. The
+Every figure below comes from one sign-off run on a clean clone, the CI run of commit 4fae6a7 on eight cores (2026-12-21), which ended SIGNOFF PASS. The
 blocks are simulated from their SPICE netlists, and the core (comparator, latch,
 retiming flip-flop and fast DAC) from its extracted layout. The model's rows
 simulate the real-number model with the block parameters that the same run
@@ -99,32 +99,32 @@ wcs resistors and capacitors) and fast (ff, 1.32 V, 85 C, bcs resistors and
 capacitors).
 
 <!-- performance table: begin -->
-<!-- written by scripts/datasheet_tables.py from the CI run of 7ba8b97 -->
+<!-- written by scripts/datasheet_tables.py from the CI run of 4fae6a7 -->
 | Row | Limit | tt corner | Worst | Where | Simulated on |
 |---|---|---|---|---|---|
-| impulse | at most 10 % | 6.528 % | 7.025 % | fast mode=0 | schematic blocks, extracted core |
+| impulse | at most 10 % | 6.528 % | 7.027 % | fast mode=0 | schematic blocks, extracted core |
 | dc_mean | at most 0.02 FS | 0.00781 FS | 0.01562 FS | slow vin=-0.5 | schematic blocks, extracted core |
-| dc_swing | at most 0.3 V | 0.2506 V | 0.2564 V | fast vin=-0.5 | schematic blocks, extracted core |
+| dc_swing | at most 0.3 V | 0.2525 V | 0.2593 V | fast vin=0.5 | schematic blocks, extracted core |
 | convert | at most 64 clocks | 48 clocks | 50 clocks | slow vin=-0.5 | schematic blocks, extracted core |
 | convert_tt | at most 0.02 FS | 0.00519 FS | 0.00519 FS | tt mode=1 | schematic blocks, extracted core |
 | psrr | at least 50 dB | 58.85 dB | 54.58 dB | slow sample 10 | schematic |
 | noise | at most 15 uVrms | 13.31 uVrms | 14.3 uVrms | slow temp=85 | schematic, .noise estimate |
-| quantizer | at most 5 ns | 2.171 ns | 4.266 ns | slow temp=0 | extracted core |
-| power | at most 500 uW | 437.1 uW | 437.1 uW | tt vin=-0.5 | schematic blocks, extracted core |
+| quantizer | at most 5 ns | 2.228 ns | 4.3 ns | slow temp=0 | extracted core |
+| power | at most 500 uW | 436.9 uW | 436.9 uW | tt vin=-0.5 | schematic blocks, extracted core |
 | ota_pm | at least 60 deg | 69.46 deg | 66.52 deg | fast temp=0 | schematic blocks, extracted core |
-| cmfb_pm | at least 45 deg | 70.97 deg | 64.03 deg | fast temp=0 | schematic blocks, extracted core |
+| cmfb_pm | at least 45 deg | 70.97 deg | 64.02 deg | fast temp=0 | schematic blocks, extracted core |
 | startup | at most 10 us | 0 us | 0 us | tt ramp_us=1 temp=0 | schematic |
 | sndr_10k | at least 72 dB | 80.37 dB | 79.6 dB | fast | model |
 | sndr_40k | at least 72 dB | 80.77 dB | 80.44 dB | fast | model |
 | sndr_10k_stretch | at least 76 dB (stretch) | 80.37 dB | 79.6 dB | fast | model |
-| agreement | at most 5 % | 1.258 % | 2.038 % | fast mode=1 | model and transistors, extracted core |
+| agreement | at most 5 % | 1.294 % | 2.058 % | fast mode=1 | model and transistors, extracted core |
 | decimator | at most 0 mismatches | no corner | 0 mismatches | RTL | RTL, Icarus |
 | reset | at most 0 outputs | no corner | 0 outputs | RTL | RTL, Icarus |
 | route | at most 0 violations | no corner | 0 violations | routed layout | routed layout |
 | setup_slack | at least 0 ns | no corner | 7.019 ns | slow Liberty, 1.08 V, 125 C | routed layout |
 | hold_slack | at least 0 ns | no corner | 0.158 ns | fast Liberty, 1.32 V, -40 C | routed layout |
 | trim | at most 4.8 % | 4.105 % | 4.699 % | slow temp=85 | schematic blocks, extracted core |
-| restart | at most 2 us | 0.11 us | 0.12 us | slow temp=85 | schematic blocks, extracted core |
+| restart | at most 2 us | 0.115 us | 0.12 us | slow temp=85 | schematic blocks, extracted core |
 | decoder | at most 0 lines | 0 lines | 0 lines | tt | schematic |
 <!-- performance table: end -->
 
@@ -205,7 +205,7 @@ samples in every CI run (the psrr row).
 
 The model's output spectrum at tt for a -6 dBFS tone in bin 41 of 2^15 clocks
 (12.8 kHz in the 40 kHz mode, 3.2 kHz in the 10 kHz mode), with the block
-parameters that the `model` bench measured in the CI run of 7ba8b97. The dashed line
+parameters that the `model` bench measured in the CI run of 4fae6a7. The dashed line
 is the band edge. In band the floor is the injected `.noise` estimate, and the
 second-order shaping rises above it from about the band edge.
 

@@ -855,7 +855,9 @@ DACs switch, and the rest sit at the T/50 step limit.
 #### Step control on 40 clocks
 
 Each trial below changes one deck option and is compared with the same deck at
-reltol 1e-4 and T/100. All kept the reference's 40 bits unless stated.
+reltol 1e-4 and T/100. All kept the reference's 40 bits unless stated. On this
+design a larger step limit raises the iterations a point only a little (3.33 at
+T/50, 3.54 at T/25), unlike the 30-clock measurement at the top of this section.
 
 | Trial | Iterations | Largest x2 error before the first differing bit |
 |---|---|---|
