@@ -255,3 +255,10 @@ so and stands in ``signoff/pending``.
        the whole modulator in transistors with the extracted core.
      - CI runs of 4fae6a7 on clean clones: 42.5 minutes under ``taskset -c
        0,1`` and 13.9 on eight cores, both SIGNOFF PASS (README cost section).
+   * - 29
+     - The datasheet read the ``restart`` row, common-mode recovery with the
+       loop open, as recovery from either rail.
+     - low
+     - It states that row alone, and that the closed loop does not recover
+       from a differential overload within 2 us.
+     - Documents only.

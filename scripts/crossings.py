@@ -23,6 +23,8 @@ BENCHES = ["restart", "stability", "startup", "quantizer", "noise", "trim", "imp
 EXTRA = {"trim": ["--at", "sweep=1"]}
 MISMATCH = [("dc_mismatch", 5), ("impulse_mismatch", 5), ("offset", 20)]
 MODE_NAMES = {"1": "40 kHz", "0": "10 kHz"}
+# what a row measures, where its name alone reads as more
+TITLES = {"restart": "restart, common-mode recovery from a rail"}
 SIMULATED = ["circuits", "benches", "python", "signoff"]
 
 
@@ -251,7 +253,8 @@ def row_lines(rows, corners, results):
         cells = [cell(row, corner, results[corner]) for corner in corners]
         limit = next((results[c]["status"][row.get("about", row["name"])]["limit"] for c in corners
                       if row.get("about", row["name"]) in results[c]["status"]), limits_of(row))
-        lines.append(f"| {row['name']} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        title = TITLES.get(row["name"], row["name"])
+        lines.append(f"| {title} | {limit} {row.get('unit', '')} | " + " | ".join(cells) + " |")
     return lines
 
 

@@ -148,3 +148,15 @@ def test_a_garbled_print_is_not_a_figure(tmp_path):
     (point / "command.log").write_text("error_pct = 4.2x\n")
     assert crossings.point_figure(point, "impulse.error_pct") is None
     assert crossings.point_figure(tmp_path / "missing", "impulse.error_pct") is None
+
+
+def test_the_restart_row_is_written_as_common_mode_recovery(tmp_path):
+    print("crossings: the restart row under the title that says what it measures")
+    out = tmp_path / "crossings"
+    run(out, "slow_hot", "restart", [("restart", "slow_hot temp=85.0", 0.12)],
+        {"restart": ("at most 2", "met")})
+    doc = tmp_path / "crossings.md"
+    crossings.document(out, doc)
+    text = doc.read_text()
+    assert not any(line.startswith("| restart |") for line in text.splitlines())
+    assert row_cells(text, "restart, common-mode recovery from a rail")[0] == "0.12"

@@ -64,7 +64,7 @@ figures. `doc/datasheet.md` gives the same run's table with its typical column.
 | route | 0 violations | 0 | | routed layout | met |
 | setup_slack, 5% derate | at least 0 ns | 7.02 ns | slow Liberty | routed layout | met |
 | hold_slack, 5% derate | at least 0 ns | 0.158 ns | fast Liberty | routed layout | met |
-| restart (project row) | at most 2 us | 0.12 us | slow, 85 C | transistors | met |
+| restart, common-mode recovery from a rail (project row) | at most 2 us | 0.12 us | slow, 85 C | transistors | met |
 | trim (project row) | at most 4.8% | 4.70% | slow, 85 C, 10 kHz mode | transistors | met |
 | decoder (project row) | 0 lines | 0 | every corner | schematic | met |
 

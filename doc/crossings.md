@@ -20,7 +20,7 @@ Each cell holds the figure at that crossing, with signoff's status where the row
 
 | Row | Limit | slow_hot | fast_cold | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|
-| restart | at most 2 us | 0.12 | 0.09 | 0.07 | 0.1 | 0.105 |
+| restart, common-mode recovery from a rail | at most 2 us | 0.12 | 0.09 | 0.07 | 0.1 | 0.105 |
 | ota_pm | at least 60 deg | 75.82 | 66.52 | 68.57 | 61.21 | 70.98 |
 | cmfb_pm | at least 45 deg | 77.99 | 64.03 | 66.59 | 66.59 | 68.71 |
 | startup | at most 10 us | ramp_us 1: 0; ramp_us 1000: 0 | ramp_us 1: 0; ramp_us 1000: 0 | ramp_us 1: 0; ramp_us 1000: 0 | ramp_us 1: 0; ramp_us 1000: 0 | ramp_us 1: 0; ramp_us 1000: 0 |

@@ -54,8 +54,11 @@ Drive CLK at the clock of the mode that MODE selects, and set TRIM2..TRIM0 to th
 code for your process corner and temperature (Trim codes, below). The bias starts
 by itself and has settled by the time the supply reaches 90%, for ramps of 1 us and
 1 ms. The bitstream mean over 32 clocks is within 0.02 FS of a DC input within 64
-clocks of the supply ramp (50 at worst in the `dc` bench), and both integrators
-recover from either rail within 2 us (0.12 us at worst in the `restart` bench).
+clocks of the supply ramp (50 at worst in the `dc` bench). Each integrator's common
+mode returns from either supply rail within 2 us (0.12 us at worst in the `restart`
+bench, with the loop open and the inputs balanced). After an overload that drives
+both integrators differentially to a rail, the closed loop does not recover within
+2 us.
 
 The decimator maps each bit to +1 or -1 and filters it with three integrators and
 three combs at a decimation of 32. A word is the sum of the mapped bits over the
